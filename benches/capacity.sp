@@ -1,0 +1,39 @@
+* capacity -- clock generator and pump core into VBB held at -1.0 V
+* ---------------------------------------------------------------------------
+* capacity.sp -- pump capacity, clocked continuously
+* ---------------------------------------------------------------------------
+.option num_threads=1
+.include $ROOT/spice/wires.spice
+
+* ---------------------------------------------------------------------------
+* Supply and inputs
+* ---------------------------------------------------------------------------
+vdd     vdd    0      {vdd}
+vclksrc clks   0      pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk    clks   clk    1k
+rdet    vdd    det    1k
+
+* ---------------------------------------------------------------------------
+* Pump and held well
+* ---------------------------------------------------------------------------
+xclkgen clk det clk1 clk2 clk3 clk4 vdd 0   clkgen
+xpump   clk1 clk2 clk3 clk4 vbb vdd 0       pump_core
+xwires  clk1 clk2 clk3 clk4 det ibias vbb 0 tonwell_wires
+vwell   vbb    0      -1.0
+
+.save v(vdd) i(vwell)
++ v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
++ v(xpump.pwell_a) v(xpump.pwell_b) v(xpump.nwell_a) v(xpump.nwell_b) v(vbb)
+.tran 1n 3u 0 2n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata capacity.txt v(vbb) v(vdd) i(vwell)
++ v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
++ v(xpump.pwell_a) v(xpump.pwell_b) v(xpump.nwell_a) v(xpump.nwell_b)
+.endc
+.end

@@ -1,0 +1,39 @@
+* lowsupply -- whole Tonwell at -0.5 V from a low supply
+* ---------------------------------------------------------------------------
+* lowsupply.sp -- level at reduced supply and set load
+* ---------------------------------------------------------------------------
+.option num_threads=1
+.include $ROOT/spice/tonwell.spice
+.param iload=5e-6
+
+* ---------------------------------------------------------------------------
+* Supply and inputs
+* ---------------------------------------------------------------------------
+vdd     vdd    0      {vdd}
+vrefsrc vrefs  0      {vref}
+rref    vrefs  vref   1k
+vclksrc clks   0      pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk    clks   clk    1k
+rrange  0      range  1k
+
+* ---------------------------------------------------------------------------
+* Well load
+* ---------------------------------------------------------------------------
+cwell   vbb    0      200p
+bload   0      vbb    i = {iload} * (1 - exp(min(v(vbb), 0) / 0.05))
+
+xtop    vdd 0 vbb vref clk range tonwell
+
+.ic v(vbb) = -0.5
+.save v(vbb) v(vdd) v(xtop.det)
+.tran 1n 20u 0 5n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata lowsupply.txt v(vbb) v(vdd) v(xtop.det)
+.endc
+.end

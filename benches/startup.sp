@@ -1,0 +1,48 @@
+* startup -- whole Tonwell from a 10 us supply ramp at -1.0 V and 20 uA
+* ---------------------------------------------------------------------------
+* startup.sp -- VBB and bias start-up from a supply ramp
+* ---------------------------------------------------------------------------
+.option num_threads=1
+.include $ROOT/spice/tonwell.spice
+.param ramp=10u
+
+* ---------------------------------------------------------------------------
+* Supply and inputs, ramped together
+* ---------------------------------------------------------------------------
+vdd      vdd    0      pwl(0 0 {ramp} {vdd})
+vrefsrc  vrefs  0      pwl(0 0 {ramp} {vref})
+rref     vrefs  vref   1k
+vclkunit clku   0      pulse(0 1 0 1n 1n 49n 100n)
+bclk     clks   0      v = v(vdd) * v(clku)
+rclk     clks   clk    1k
+rrange   vdd    range  1k
+
+* ---------------------------------------------------------------------------
+* Well load, 20 uA
+* ---------------------------------------------------------------------------
+cwell    vbb    0      200p
+bload    0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
+
+xtop     vdd 0 vbb vref clk range tonwell
+
+.save v(vbb) v(vdd) @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* supply ramp
+tran 2n 30u
+let ibias = @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata startup.txt v(vbb) v(vdd) ibias
+
+* zero state, supply already up
+alterparam ramp=1n
+reset
+tran 2n 30u uic
+let ibias = @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata startup_zero.txt v(vbb) v(vdd) ibias
+.endc
+.end
