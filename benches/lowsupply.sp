@@ -26,7 +26,7 @@ xtop    vdd 0 vbb vref clk range tonwell
 
 .ic v(vbb) = -0.5
 .save v(vbb) v(vdd) v(xtop.det)
-.tran 1n 20u 0 5n
+.tran 1n 25u 0 5n
 
 .control
 set num_threads=1

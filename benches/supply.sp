@@ -27,7 +27,7 @@ xtop    vdd 0 vbb vref clk range tonwell
 .save v(vbb) v(vdd) i(vdd) v(xtop.det)
 + v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
 + v(xtop.xpump.pwell_a) v(xtop.xpump.pwell_b) v(xtop.xpump.nwell_a) v(xtop.xpump.nwell_b)
-.tran 1n 25u 0 5n
+.tran 1n 30u 0 5n
 
 .control
 set num_threads=1

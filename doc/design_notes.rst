@@ -1,10 +1,126 @@
-==========================
+======================
 Tonwell design notes
-==========================
+======================
 
 Each design failure met while building Tonwell is kept here with its cause
-and its fix. Figures name the run that showed them.
+and its fix. Figures are from schematic simulations; each names the run that
+showed it.
 
-1. Leaf cells
-=============
+1. Clock generator
+==================
 
+Toggle stuck after one step
+   The phase bit toggled once and then held. The slave of the toggle
+   flip-flop could not be written, because a ratioed keeper (0.42/1.0)
+   overpowered the transmission gate in series with a minimum PMOS. The
+   latches now hold by clocked inverters, so the keeper is off while the
+   latch loads (clkgen block bench, typical).
+
+Idle current over budget
+   With det low the cell drew 0.76 uA at typical against 0.6 uA. A slow
+   Schmitt output (L 0.5) caused crowbar current in the next inverter, and
+   lengthening it to L 1.0 raised the idle current to 5.4 uA. Minimum L in
+   the Schmitt and sampler stacks at W 0.42 gave 0.526 uA (clkgen block
+   bench, typical, 10 MHz).
+
+Short gaps at the slow corner
+   The gaps after steps 3 and 7 fell to 1.0 to 1.2 ns at slow. The small
+   clk1/clk2 drivers were faster than the large clk3/clk4 ones, and a plain
+   RC delay shrinks at slow, where the resistors and capacitors are low. The
+   small drivers are now delay-matched to the large ones, and each RC cell
+   has a long-L source inverter, which slows at slow and holds the gap above
+   2 ns (clkgen block bench, slow).
+
+2. Level detector
+=================
+
+No hysteresis at typical
+   The first comparator sizing had no hysteresis, because its input pair sat
+   in triode with 0.16 V across it, and its conductance cancelled the gain
+   of the cross-coupled load. A long, narrow input pair and wider loads gave
+   the pair its headroom (comparator block bench, typical).
+
+Microsecond delay with large loads
+   Loads of 16/2 gave robust hysteresis but a delay of several microseconds,
+   because the collapsed side of the latch charged 0.8 pF from a few
+   nanoamps. The loads went back to 2/1 (comparator block bench, typical).
+
+Start-up diode outside the model's range
+   A pfet_01v8 of 0.42/20 fails the model's parameter check at slow
+   (negative Pclm). The bias start-up diodes are 0.42/15 (bias block bench,
+   slow).
+
+Trip search lost its branch
+   The detector bench first found the static trips with DC sweeps. Under
+   mismatch the sweep sometimes left the hysteresis branch, so the falling
+   trip came out above the rising one and the delay read 540 to 840 ns.
+   Such a run now prints no delay (detector bench, signoff, typical).
+
+Ramps too short for the spread
+   With ramps of +-60 mV around the level, half of the typical mismatch
+   samples never crossed back. The ramps now span +-100 mV (detector bench,
+   30 samples, typical).
+
+3. Pump core
+============
+
+Fixed-gate well followers
+   With the followers between well and pump node gated from vbb and vss, at
+   slow and -0.5 V the n-well follower stayed off while pump_a rose to
+   +1.06 V at step 7, and the pump junctions reached 310 mV of forward bias
+   (598 mV with an estimate of the well capacitance). The gates of those
+   followers now take a bias node near 0.6 VBB, which cut the forward bias by
+   90 to 200 mV (pump_core block bench, slow, -0.5 V).
+
+Well diode model unusable
+   The kit's p-well to deep n-well diode conducted about 5 uA in reverse at
+   2 to 3 V with its area and perimeter in um, and showed neither leakage
+   nor capacitance with them in m. It was taken out of the cell, so the
+   schematic carries no well capacitance (pump_core block bench, typical).
+
+Block bench edges too slow
+   The first pump bench drove the clocks through 50 Ohm with 3 ns edges.
+   Driven by the clock generator, the pump node edges are about 0.2 ns,
+   because the pump node floats while its clock switches, and the first
+   cut's forward bias with the well estimate rose from 455 to 715 mV. The
+   pump bench now uses the clock generator (pump_core block bench, typical,
+   -0.5 V).
+
+Follower bias from vdd
+   A current from vdd into a replica at VBB plus one threshold was planned
+   for the follower gates. The g5v0d10v5 PMOS bins stop at L = 8 um, so one
+   device draws 0.6 uA and four in series still 0.15 uA. The follower gates
+   now take two stacks between vss and VBB, nbias for the p-well followers
+   and pbias for the n-well followers (pump_core block bench, typical).
+
+Bias stack upside down
+   The nbias stack was first drawn with its weak device on top, which put
+   nbias at VBB + 0.09 V at -0.5 V, too little to turn the followers on. The
+   weak device is now the diode to VBB (pump_core block bench, typical).
+
+Follower bias pulled by the pump edges
+   nbias and pbias do not hold their DC values while the pump runs. The
+   follower gate capacitance couples the pump edges into them and the
+   stacks carry only nanoamps, so pbias averages about 0 V instead of
+   -0.46 V. At fast and -1.0 V pbias does hold, and the n-well followers
+   then leak against the weak hold device, pulling the n-well 386 mV below
+   the substrate. Wider followers (32 um and 16 um) recovered most of the
+   margin in the whole circuit; a low-impedance follower bias is still open
+   (pump_core block bench, all corners).
+
+4. Whole circuit
+================
+
+Segment windows too long
+   The regulation bench marks its four measuring windows with a stepped
+   source. A step from 0 to 4 passes through 1 for a sample, so the first
+   window stretched to 48 us and its mean came out at -0.83 V. The window
+   is now the longest run of samples at its index, with a known-answer case
+   for the step (regulation bench, typical).
+
+Ripple cycles too long for the segments
+   With the comparator's first cut, a ripple cycle at -0.5 V and 1 uA lasted
+   8.5 us, so the 20 us segment held one whole cycle and had no mean, and the
+   ripple at -1.0 V and 20 uA was 118 mV. The comparator switched 300 to
+   370 ns after its trip and had 11 mV of hysteresis at the tap (regulation
+   bench, typical).
