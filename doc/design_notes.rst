@@ -61,6 +61,46 @@ Ramps too short for the spread
    samples never crossed back. The ramps now span +-100 mV (detector bench,
    30 samples, typical).
 
+First comparator too slow
+   The first cut took its only gain from a weak positive-feedback load
+   (ratio 1.2), whose collapsed node charged from gm times the overdrive, so
+   det switched 300 to 370 ns after the trip and the whole loop overshot
+   (118 mV of ripple at -1.0 V and 20 uA, regulation bench, typical). The
+   second cut separates gain from hysteresis: two low-gain stages with
+   cross-coupled loads at ratio 0.5 (no latch), a mirror-loaded third stage,
+   a common-source fourth and an inverter, with about 20 nA steered by det
+   into one side of the first stage for the hysteresis (detector bench,
+   every corner).
+
+LVT input pair out of headroom
+   With its input at 0 V an LVT PMOS pair left only 0.06 V across itself
+   above the NMOS mirror load, so the first stage had a gain near 10 and det
+   never switched. The input pair is a regular-Vt pfet_01v8 with its n-well
+   on the tail (comparator block bench, typical and fast).
+
+High-gain node at the front
+   A mirror-loaded first stage rests near a rail before the crossing and
+   then has to move 0.3 to 0.5 V on gm times the overdrive, which took over
+   100 ns. The front stages are now low-gain and linear, and the one
+   high-impedance node comes after a gain of about ten (comparator block
+   bench, typical).
+
+Input pair loading the tap
+   A 16/2 input pair made the tap lag its resistive value by 3.6 mV on the
+   rated ramp, about 72 ns. The pair is 6/1 (detector bench, typical).
+
+Output leakage at fast
+   With the output PMOS at the minimum LVT length (0.35 um) the comparator
+   drew 0.26 uA more at fast with det low, all leakage at 70 C. At L 0.7 um
+   it leaks 4 nA (comparator block bench, fast).
+
+Divider lag
+   The res_high_po model puts parasitic capacitance at both ends of each
+   segment, so with 1 pF across each segment the tap trailed its resistive
+   value by 2.0 mV on the rated ramp, about 40 ns of the detector delay.
+   Each segment now carries 3 pF, and the delay fell from 113 to 99 ns at
+   typical (detector bench, nominal, each corner 99 to 100 ns).
+
 3. Pump core
 ============
 
