@@ -18,7 +18,7 @@ rdet    vdd    det    1k
 * ---------------------------------------------------------------------------
 xclkgen clk det clk1 clk2 clk3 clk4 vdd 0   clkgen
 xpump   clk1 clk2 clk3 clk4 vbb vdd 0       pump_core
-xwires  clk1 clk2 clk3 clk4 det ibias vbb 0 tonwell_wires
+xwires  clk1 clk2 clk3 clk4 det 0 vbb 0     tonwell_wires
 vwell   vbb    0      -1.0
 
 .save v(vdd) i(vwell)

@@ -72,14 +72,14 @@ C {lab_pin.sym} 220 -250 0 0 {name=l12 lab=vref}
 T {W 10u LVT: under 3k at ss 0 C with 1.0 V drive} 260 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -250 0 0 {name=Rtop
 W=0.35
-L=850
+L=884
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 500 -280 0 0 {name=l13 lab=vref}
 C {lab_pin.sym} 500 -220 0 0 {name=l14 lab=mid}
 C {lab_pin.sym} 480 -250 0 0 {name=l15 lab=vss}
-T {L 850u: 0.85 M segment, 1.44 uA at -1.0 V, low 0 C} 540 -290 0 0 0.2 0.2 {}
+T {L 884u: 4% long, lifts the -0.5 V trip 10 mV over the burst overshoot} 540 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -50 0 0 {name=Rmid
 W=0.35
 L=850
@@ -100,15 +100,15 @@ C {lab_pin.sym} 500 120 0 0 {name=l19 lab=tap}
 C {lab_pin.sym} 500 180 0 0 {name=l20 lab=vbb}
 C {lab_pin.sym} 480 150 0 0 {name=l21 lab=vss}
 T {L 850u: equal segment for ratio match} 540 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -250 0 0 {name=Ctop model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -250 0 0 {name=Ctop model=cap_mim_m3_1 W=38.2 L=38.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 0 {name=l22 lab=vref}
 C {lab_pin.sym} 800 -220 0 0 {name=l23 lab=mid}
-T {1 pF: tap follows VBB at the resistive ratio} 840 -290 0 0 0.2 0.2 {}
+T {2.9 pF: scaled to Rtop, tap follows VBB at the resistive ratio} 840 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -50 0 0 {name=Cmid model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -80 0 0 {name=l24 lab=mid}
 C {lab_pin.sym} 800 -20 0 0 {name=l25 lab=tap}
-T {1 pF: equal to each segment} 840 -90 0 0 0.2 0.2 {}
+T {3 pF: swamps the resistor body capacitance} 840 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 150 0 0 {name=Cbot model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 120 0 0 {name=l26 lab=tap}
 C {lab_pin.sym} 800 180 0 0 {name=l27 lab=vbb}
-T {1 pF: swamps tap parasitics} 840 110 0 0 0.2 0.2 {}
+T {3 pF: equal to Cmid, matched segments} 840 110 0 0 0.2 0.2 {}

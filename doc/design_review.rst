@@ -34,7 +34,7 @@ The first review found the eight cases in the next table.
        and vss.
      - ``junction_forward_mv`` printed by the capacity, supply and
        regulation benches, at most 300 mV.
-     - R1_RESULT
+     - Run exists. Schematic worst 111 mV (capacity, slow), 223 mV (regulation, typical) and 185 mV (supply, typical). The schematic has no well capacitance; with an estimate of it a pump block bench gave up to 566 mV at -0.5 V, which stays open on signoff/pending.
    * - R2
      - A clock gate that passes only rising edges makes every burst two
        transfers and restarts up to 100 ns late, so the fast-corner ripple
@@ -42,7 +42,7 @@ The first review found the eight cases in the next table.
      - high
      - det sampled at every clock edge, one half cycle per enabled edge.
      - ripple row at every corner; clkgen block bench.
-     - R2_RESULT
+     - Run exists. Ripple 36 to 53 mV at the three corners. The clkgen bench gives one half cycle for a burst over one rising or one falling edge at every corner; the restart takes 54.5 to 55.4 ns, over the 50 ns row, and is on signoff/pending.
    * - R3
      - The closed range switch has both ends at vref, so its gate drive is
        1.0 V at any supply. A pfet_01v8 gives 85 to 300 kOhm and -1.0 V
@@ -51,14 +51,14 @@ The first review found the eight cases in the next table.
      - pfet_01v8_lvt with its n-well at vref, under 3 kOhm at slow and
        0 C.
      - ``switch_ohm`` from the detector bench; level_1v0 rows.
-     - R3_RESULT
+     - Run exists. switch_ohm 893 to 1150 Ohm; the -1.0 V level rows are met at every corner.
    * - R4
      - A 6 mV comparator needs large input devices and misses 50 ns at
        1.5 uA.
      - medium
      - 10 mV 3 sigma at the tap, 2 uA, 50 ns on a 0.05 mV/ns tap ramp.
      - ``delay_ns`` from the detector bench; level mismatch and sigma rows.
-     - R4_RESULT
+     - Run exists. Trip sigma at most 10.6 mV (-0.5 V) and 14.3 mV (-1.0 V), and the level goals are met. delay_ns is 99 to 100 ns against 50 ns, on signoff/pending.
    * - R5
      - Control logic on the ungated clock draws 1.6 to 2 uA, and a rule of
        four det-low samples in a row never fires at 20 uA.
@@ -74,7 +74,7 @@ The first review found the eight cases in the next table.
      - One-transfer bursts; each 1 uA segment at least three whole
        cycles; the mean fails below two.
      - Tcl known-answer test ``whole_one_cycle``; regulation rows.
-     - R6_RESULT
+     - Runs exist. The known-answer test of the whole-cycle mean fails a record with one whole cycle. The 1 uA segments held 3 to 8 whole cycles at the three corners, and all four segment means are in band at every corner.
    * - R7
      - A beta multiplier stuck at zero settles at once and passes a
        settling row.
@@ -83,14 +83,14 @@ The first review found the eight cases in the next table.
        its design value, and repeats the figure from the zero state with
        vdd already up.
      - bias_startup row; the planted fault without the start-up branch.
-     - R7_RESULT
+     - Run exists. bias_settle_us is 1.1 to 6.1 us from the ramp and from the zero state. The planted fault that removes the start-up branch turns the bias_startup row from met to failed.
    * - R8
      - At slow the divider draws 1.43 uA at -1.0 V, over the 1.3 uA first
        stated for vref.
      - low
      - vref may supply up to 1.5 uA.
      - ``divider_ua`` from the detector bench.
-     - R8_RESULT
+     - Run exists. divider_ua is at most 1.448 uA (slow).
 
 2. Second review
 ================
@@ -113,10 +113,10 @@ A second reading of the plan raised the two cases in the next table.
        threshold is 1.15 V, so the n-well junction conducts before the
        follower. No row judged the forward bias.
      - high
-     - S1_FIX
+     - The followers between well and pump node take their gates from two bias stacks between vss and VBB (nbias above VBB for the p-well followers, pbias below vss for the n-well followers), and the followers are wider. A project row holds junction_forward_mv at 300 mV.
      - ``junction_forward_mv`` from the capacity, supply and regulation
        benches.
-     - S1_RESULT
+     - Held for the plan: 310 mV at slow, -0.5 V with fixed follower gates (pump block bench). With the fix the schematic stays at or under 223 mV in every whole-circuit run, but with the well-capacitance estimate the block bench still reaches 481 to 566 mV at -0.5 V. Still open, listed on signoff/pending.
    * - S2
      - After a range change the synchroniser still holds the det sample
        taken before its clock stopped, so ready rises at once. Going from
