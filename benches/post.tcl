@@ -51,3 +51,16 @@ proc pump_junctions {pump} {
     }
     return $pairs
 }
+
+# One microsecond after the first burst starts
+#   A bench that starts from an operating point holds the gate-node MIMs at
+#   0 V, where operation holds them at vdd, so the first burst kicks the
+#   gate nodes a full vdd above vss. The junction window opens once that
+#   burst has set the clamps.
+proc first_burst_done {times det threshold} {
+    set edges [cycles::crossings $times $det $threshold rise]
+    if {[llength $edges] == 0} {
+        error "det never rises, so the pump never runs"
+    }
+    return [expr {[lindex $edges 0] + 1e-6}]
+}

@@ -48,5 +48,6 @@ figure ripple_1v0_mv %.1f {
     expr {1000.0 * [cycles::peak_to_peak $times $vbb $from $to]}
 }
 figure junction_forward_mv %.0f {
-    dict get [junction::worst $record [pump_junctions xtop.xpump] 2e-6 [lindex $times end]] mv
+    set from [first_burst_done $times $det $half]
+    dict get [junction::worst $record [pump_junctions xtop.xpump] $from [lindex $times end]] mv
 }

@@ -39,9 +39,11 @@ let ibias = @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata startup.txt v(vbb) v(vdd) ibias
 
 * zero state, supply already up
+*   12 us is twice the slowest bias settling; the pump runs from here too,
+*   and a longer record only costs time.
 alterparam ramp=1n
 reset
-tran 2n 30u uic
+tran 2n 12u uic
 let ibias = @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata startup_zero.txt v(vbb) v(vdd) ibias
 .endc

@@ -20,5 +20,6 @@ figure level_v %.4f {
     dict get [cycles::whole_mean $times $vbb $det $half 3e-6 $end] mean
 }
 figure junction_forward_mv %.0f {
-    dict get [junction::worst $record [pump_junctions xtop.xpump] 3e-6 $end] mv
+    set from [expr {max(3e-6, [first_burst_done $times $det $half])}]
+    dict get [junction::worst $record [pump_junctions xtop.xpump] $from $end] mv
 }

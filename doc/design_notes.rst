@@ -164,3 +164,33 @@ Ripple cycles too long for the segments
    ripple at -1.0 V and 20 uA was 118 mV. The comparator switched 300 to
    370 ns after its trip and had 11 mV of hysteresis at the tap (regulation
    bench, typical).
+
+Floating wire-load pin
+   The capacity bench left the ibias pin of the top-level wire loads
+   unconnected, so its operating point failed and ngspice fell back to a
+   transient start. The pin is tied to ground in that bench (capacity bench,
+   every corner).
+
+Simulator tolerance
+   At ngspice's default reltol the clock generator's toggle flip-flops
+   dropped or doubled a toggle at fast, which a 50 ps step resolves cleanly.
+   In the whole circuit the same error hid real behaviour: at fast the
+   -0.5 V mean moved from -0.518 to -0.522 V, the ripple from 53 to 69 mV
+   and the worst junction forward bias from 160 to 430 mV once reltol was
+   1e-4. Every bench now runs at reltol 1e-4 (regulation bench, fast, both
+   tolerances).
+
+Level below the trip at -0.5 V
+   Each burst overshoots the trip, so at -0.5 V the mean sat 2 to 22 mV
+   below a trip centre of -0.498 V, and with three sigma of mismatch the
+   worst level error came to 53.5 mV against 50 mV. The segment next to
+   vref is 4% long (884 um against 850 um, its MIM scaled with it), which
+   lifts the -0.5 V trip centre to -0.488 V and leaves the -1.0 V range,
+   where that segment is shorted, unchanged (detector bench, nominal, every
+   corner; regulation bench, every corner).
+
+N-well pulled below the substrate
+   At fast and -1.0 V the n-well followers leak against the weak hold
+   device while pbias sits at -0.64 V, and at the load step the n-wells fell
+   430 mV below the substrate (typical 380 mV). A low-impedance follower bias
+   is still open (regulation bench, typical and fast, reltol 1e-4).
