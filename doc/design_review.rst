@@ -34,7 +34,7 @@ The first review found the eight cases in the next table.
        and vss.
      - ``junction_forward_mv`` printed by the capacity, supply and
        regulation benches, at most 300 mV.
-     - Run exists. Schematic worst 111 mV (capacity, slow), 223 mV (regulation, typical) and 185 mV (supply, typical). The schematic has no well capacitance; with an estimate of it a pump block bench gave up to 566 mV at -0.5 V, which stays open on signoff/pending.
+     - Run exists. Missed: 433 mV (capacity, fast), 430 mV (regulation, fast) and 315 mV (supply, typical), where precharge n-wells fall below the substrate at -1.0 V. The schematic has no well capacitance; with an estimate of it a pump block bench gave up to 566 mV at -0.5 V. Open on signoff/pending.
    * - R2
      - A clock gate that passes only rising edges makes every burst two
        transfers and restarts up to 100 ns late, so the fast-corner ripple
@@ -42,7 +42,7 @@ The first review found the eight cases in the next table.
      - high
      - det sampled at every clock edge, one half cycle per enabled edge.
      - ripple row at every corner; clkgen block bench.
-     - Run exists. Ripple 36 to 53 mV at the three corners. The clkgen bench gives one half cycle for a burst over one rising or one falling edge at every corner; the restart takes 54.5 to 55.4 ns, over the 50 ns row, and is on signoff/pending.
+     - Run exists. Ripple 34 to 69 mV at the three corners. The clkgen bench gives one half cycle for a burst over one rising or one falling edge at every corner; the restart takes 54.5 to 55.4 ns, over the 50 ns row, and is on signoff/pending.
    * - R3
      - The closed range switch has both ends at vref, so its gate drive is
        1.0 V at any supply. A pfet_01v8 gives 85 to 300 kOhm and -1.0 V
@@ -58,7 +58,7 @@ The first review found the eight cases in the next table.
      - medium
      - 10 mV 3 sigma at the tap, 2 uA, 50 ns on a 0.05 mV/ns tap ramp.
      - ``delay_ns`` from the detector bench; level mismatch and sigma rows.
-     - Run exists. Trip sigma at most 10.6 mV (-0.5 V) and 14.3 mV (-1.0 V), and the level goals are met. delay_ns is 99 to 100 ns against 50 ns, on signoff/pending.
+     - Run exists. Trip sigma at most 10.5 mV (-0.5 V) and 14.3 mV (-1.0 V), and the level goals are met (43.9 and 49.1 mV). delay_ns is 99 to 100 ns against 50 ns, on signoff/pending.
    * - R5
      - Control logic on the ungated clock draws 1.6 to 2 uA, and a rule of
        four det-low samples in a row never fires at 20 uA.
@@ -74,7 +74,7 @@ The first review found the eight cases in the next table.
      - One-transfer bursts; each 1 uA segment at least three whole
        cycles; the mean fails below two.
      - Tcl known-answer test ``whole_one_cycle``; regulation rows.
-     - Runs exist. The known-answer test of the whole-cycle mean fails a record with one whole cycle. The 1 uA segments held 3 to 8 whole cycles at the three corners, and all four segment means are in band at every corner.
+     - Runs exist. The known-answer test of the whole-cycle mean fails a record with one whole cycle. The 1 uA segments held 4 to 22 whole cycles, except the first segment at fast, which held 2 (listed on signoff/pending). All four segment means are in band at every corner.
    * - R7
      - A beta multiplier stuck at zero settles at once and passes a
        settling row.
@@ -116,7 +116,7 @@ A second reading of the plan raised the two cases in the next table.
      - The followers between well and pump node take their gates from two bias stacks between vss and VBB (nbias above VBB for the p-well followers, pbias below vss for the n-well followers), and the followers are wider. A project row holds junction_forward_mv at 300 mV.
      - ``junction_forward_mv`` from the capacity, supply and regulation
        benches.
-     - Held for the plan: 310 mV at slow, -0.5 V with fixed follower gates (pump block bench). With the fix the schematic stays at or under 223 mV in every whole-circuit run, but with the well-capacitance estimate the block bench still reaches 481 to 566 mV at -0.5 V. Still open, listed on signoff/pending.
+     - Held for the plan: 310 mV at slow, -0.5 V with fixed follower gates (pump block bench). With the fix the pump node rises at most 229 mV above its n-well at -0.5 V (supply bench, typical), but the n-well followers now pull their wells below the substrate (315 mV at -0.5 V, up to 433 mV at -1.0 V and fast), and with the well-capacitance estimate the block bench reaches 481 to 566 mV at -0.5 V. Still open, listed on signoff/pending.
    * - S2
      - After a range change the synchroniser still holds the det sample
        taken before its clock stopped, so ready rises at once. Going from

@@ -46,50 +46,54 @@ The top level `tonwell` has the ports in the next table. The control logic
 ## 2. Results
 
 Every figure below is from the schematic with estimated wire loads, in the
-run `signoff run signoff/tonwell.toml` of 2026-12-19, and gives the worst
-value over the corners that the row names (typical tt 1.80 V 25 C, slow ss
-1.62 V 0 C, fast ff 1.98 V 70 C). No block is drawn yet.
+run `signoff run signoff/tonwell.toml` of 2026-12-20 on these sources, and
+gives the worst value over the corners that the row names (typical tt 1.80 V
+25 C, slow ss 1.62 V 0 C, fast ff 1.98 V 70 C). Every bench runs at ngspice
+reltol 1e-4. No block is drawn yet.
 
 The specification's rows stand as follows.
 
-| Row                          | Limit               | Worst      | Where              | Status   |
-|------------------------------|---------------------|------------|--------------------|----------|
-| regulation, segments in band | at least 4          | 4          | every corner       | met      |
-| level, -0.5 V range          | -0.55 to -0.45 V    | -0.5181 V  | fast               | met      |
-| level, -1.0 V range          | -0.94 to -1.06 V    | -1.0062 V  | fast               | met      |
-| level with mismatch, -0.5 V  | 50 mV               | 49.9 mV    | goal, worst corner | met      |
-| level with mismatch, -1.0 V  | 60 mV               | 49.2 mV    | goal, worst corner | met      |
-| trip sigma, -0.5 V           | at most 16.7 mV     | 10.6 mV    | slow, 30 samples   | met      |
-| trip sigma, -1.0 V           | at most 20 mV       | 14.3 mV    | slow, 30 samples   | met      |
-| pump capacity at -1.0 V      | at least 25 uA      | 41.4 uA    | slow, 70 C         | met      |
-| supply current               | at most 9 uA        | 4.15 uA    | typical            | met      |
-| supply current, stretch      | at most 5 uA        | 4.15 uA    | typical            | met      |
-| VBB start-up                 | at most 30 us       | 13.1 us    | slow               | met      |
-| bias start-up                | at most 30 us       | 6.1 us     | fast               | met      |
-| ripple, -1.0 V, 20 uA        | at most 80 mV       | 52.9 mV    | fast               | met      |
-| level at 1.2 V, 5 uA         | -0.55 to -0.45 V    | -0.503 V   | typical            | met      |
-| level at 1.0 V, 1 uA, stretch | -0.55 to -0.45 V   | -0.503 V   | typical            | met      |
-| model agreement              | at most 20 mV       |            |                    | not built |
-| control logic rows           |                     |            |                    | not built |
+| Row                            | Limit             | Worst      | Where             | Status    |
+|--------------------------------|-------------------|------------|-------------------|-----------|
+| regulation, segments in band   | at least 4        | 4          | every corner      | met       |
+| level, -0.5 V range            | -0.55 to -0.45 V  | -0.5123 V  | fast              | met       |
+| level, -1.0 V range            | -1.06 to -0.94 V  | -0.9939 V  | slow              | met       |
+| level with mismatch, -0.5 V    | at most 50 mV     | 43.9 mV    | goal              | met       |
+| level with mismatch, -1.0 V    | at most 60 mV     | 49.1 mV    | goal              | met       |
+| trip sigma, -0.5 V             | at most 16.7 mV   | 10.5 mV    | slow, 30 samples  | met       |
+| trip sigma, -1.0 V             | at most 20 mV     | 14.3 mV    | slow, 30 samples  | met       |
+| pump capacity at -1.0 V        | at least 25 uA    | 41.25 uA   | slow, 70 C        | met       |
+| supply current                 | at most 9 uA      | 4.15 uA    | typical           | met       |
+| supply current, stretch        | at most 5 uA      | 4.15 uA    | typical           | met       |
+| VBB start-up                   | at most 30 us     | 13.2 us    | slow              | met       |
+| bias start-up                  | at most 30 us     | 6.1 us     | fast              | met       |
+| ripple, -1.0 V, 20 uA          | at most 80 mV     | 68.9 mV    | fast              | met       |
+| level at 1.2 V, 5 uA           | -0.55 to -0.45 V  | -0.4933 V  | typical           | met       |
+| level at 1.0 V, 1 uA, stretch  | -0.55 to -0.45 V  | -0.4942 V  | typical           | met       |
+| model agreement                | at most 20 mV     |            |                   | not built |
+| control logic rows             |                   |            |                   | not built |
 
 The rows that the plan's review added hold as follows.
 
-| Row                                | Limit          | Worst     | Where      | Status  |
-|------------------------------------|----------------|-----------|------------|---------|
-| junction forward bias, capacity    | at most 300 mV | 111 mV    | slow       | met     |
-| junction forward bias, regulation  | at most 300 mV | 223 mV    | typical    | met     |
-| junction forward bias, supply      | at most 300 mV | 185 mV    | typical    | met     |
-| range switch resistance            | at most 3 kOhm | 1150 Ohm  | slow       | met     |
-| divider current at -1.0 V          | at most 1.5 uA | 1.448 uA  | slow       | met     |
-| comparator delay, 0.05 mV/ns ramp  | at most 50 ns  | 100.2 ns  | slow       | missed  |
-| one transfer a burst               | exactly 1      | 1         | every corner | see CI |
-| restart after det rises            | at most 50 ns  | 55.4 ns   | slow       | missed  |
+| Row                                | Limit           | Worst     | Where         | Status  |
+|------------------------------------|-----------------|-----------|---------------|---------|
+| junction forward bias, capacity    | at most 300 mV  | 433 mV    | fast          | missed  |
+| junction forward bias, regulation  | at most 300 mV  | 430 mV    | fast          | missed  |
+| junction forward bias, supply      | at most 300 mV  | 315 mV    | typical       | missed  |
+| range switch resistance            | at most 3 kOhm  | 1150 Ohm  | slow          | met     |
+| divider current at -1.0 V          | at most 1.5 uA  | 1.448 uA  | slow          | met     |
+| comparator delay, 0.05 mV/ns ramp  | at most 50 ns   | 100.0 ns  | slow          | missed  |
+| half cycles per one-edge burst     | exactly 1       | 1         | every corner  | met     |
+| restart after det rises            | at most 50 ns   | 55.4 ns   | slow          | missed  |
 
-The schematic carries no well junction capacitance. With an estimate of it
-(30 fF a precharge n-well, 60 fF a transfer p-well) a block bench of the
-pump core gave up to 566 mV of junction forward bias at -0.5 V, so the
-junction rows hold on the schematic only. Every row that is missed or not
-built stands in signoff/pending with its reason.
+The pump junctions are the main open fault. At -1.0 V the precharge n-wells
+fall as much as 433 mV below the substrate, and the schematic carries no
+well junction capacitance. With an estimate of it (30 fF a precharge n-well,
+60 fF a transfer p-well) a block bench of the pump core gave up to 566 mV at
+-0.5 V. The supply current and capacity figures therefore hold on the MOS
+models only, which leave out the parasitic bipolars. Every row that is
+missed or not built stands in signoff/pending with its reason, and the run
+ends SIGNOFF OPEN.
 
 ## 3. Use
 
