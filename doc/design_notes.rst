@@ -144,9 +144,9 @@ Follower bias pulled by the pump edges
    stacks carry only nanoamps, so pbias averages about 0 V instead of
    -0.46 V. At fast and -1.0 V pbias does hold, and the n-well followers
    then leak against the weak hold device, pulling the n-well 386 mV below
-   the substrate. Wider followers (32 um and 16 um) recovered most of the
-   margin in the whole circuit; a low-impedance follower bias is still open
-   (pump_core block bench, all corners).
+   the substrate. The followers were widened to 32 um and 16 um, which
+   helped with the well estimate; a low-impedance follower bias is still
+   open (pump_core block bench, all corners).
 
 4. Whole circuit
 ================
