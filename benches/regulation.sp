@@ -29,7 +29,8 @@ bload   0      vbb    i = v(loadua) * 1e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 * Segment windows
 * ---------------------------------------------------------------------------
 * 1: -0.5 V, 1 uA   2: -0.5 V, 20 uA   3: -1.0 V, 20 uA   4: -1.0 V, 1 uA
-* Each 1 uA window holds at least three ripple cycles.
+* Each 1 uA window is sized for three ripple cycles; the first holds only
+* two at fast, which signoff/pending lists.
 vseg    seg    0      pwl(0 0 4u 0 4.001u 1 32u 1 32.001u 0 34u 0 34.001u 2
 +                         40u 2 40.001u 0 45u 0 45.001u 3 52u 3 52.001u 0
 +                         56u 0 56.001u 4 80u 4)
