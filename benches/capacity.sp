@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 .option num_threads=1
 .include $ROOT/spice/wires.spice
+.include $ROOT/spice/wells.spice
 
 * ---------------------------------------------------------------------------
 * Supply and inputs
@@ -16,14 +17,17 @@ rdet    vdd    det    1k
 * ---------------------------------------------------------------------------
 * Pump and held well
 * ---------------------------------------------------------------------------
-xclkgen clk det clk1 clk2 clk3 clk4 vdd 0   clkgen
-xpump   clk1 clk2 clk3 clk4 vbb vdd 0       pump_core
-xwires  clk1 clk2 clk3 clk4 det 0 vbb 0     tonwell_wires
+xclkgen clk det clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vdd 0 clkgen
+xpump   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd 0
++       pwell_a pwell_b nwell_a nwell_b                pump_core
+xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
+xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
 vwell   vbb    0      -1.0
 
-.save v(vdd) i(vwell)
+.save v(vdd) i(vwell) i(vdd) v(vbb)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.pwell_a) v(xpump.pwell_b) v(xpump.nwell_a) v(xpump.nwell_b) v(vbb)
++ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .tran 1n 3u 0 2n
 
 .control
@@ -32,8 +36,9 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata capacity.txt v(vbb) v(vdd) i(vwell)
+wrdata capacity.txt v(vbb) v(vdd) i(vwell) i(vdd)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.pwell_a) v(xpump.pwell_b) v(xpump.nwell_a) v(xpump.nwell_b)
++ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .endc
 .end

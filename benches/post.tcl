@@ -38,16 +38,20 @@ proc figure {name format script} {
 # Pump junctions that must not be forward-biased
 #   Transfer p-wells against their pump node, VBB and the deep n-well;
 #   precharge n-wells against their pump node and the substrate; the
-#   clamp pair's p+ against its n-well at vss.
-proc pump_junctions {pump} {
+#   boosted gate nodes against the n-well at vss of their clamp pairs.
+#   pump is the pump core's instance path, wells the prefix of the well
+#   nets, which are ports of the core.
+proc pump_junctions {pump wells} {
     set pairs {}
     foreach half {a b} {
-        lappend pairs [list v($pump.pwell_$half) v($pump.pump_$half)]
-        lappend pairs [list v($pump.pwell_$half) v(vbb)]
-        lappend pairs [list v($pump.pwell_$half) v(vdd)]
-        lappend pairs [list v($pump.pump_$half) v($pump.nwell_$half)]
-        lappend pairs [list 0 v($pump.nwell_$half)]
+        lappend pairs [list v(${wells}pwell_$half) v($pump.pump_$half)]
+        lappend pairs [list v(${wells}pwell_$half) v(vbb)]
+        lappend pairs [list v(${wells}pwell_$half) v(vdd)]
+        lappend pairs [list v($pump.pump_$half) v(${wells}nwell_$half)]
+        lappend pairs [list 0 v(${wells}nwell_$half)]
         lappend pairs [list v($pump.gate_$half) 0]
+        lappend pairs [list v($pump.fol_$half) 0]
+        lappend pairs [list v($pump.wg_$half) 0]
     }
     return $pairs
 }
@@ -63,4 +67,42 @@ proc first_burst_done {times det threshold} {
         error "det never rises, so the pump never runs"
     }
     return [expr {[lindex $edges 0] + 1e-6}]
+}
+
+# ---------------------------------------------------------------------------
+# Bias settling
+# ---------------------------------------------------------------------------
+
+# Bias current design value; under half of it the bias has not started
+set bias_design 0.25e-6
+
+# Settling of the bias current into 10% of its final value
+proc bias_settle {record} {
+    set times [wave::column $record time]
+    set bias  [wave::column $record ibias]
+    set final [lindex $bias end]
+    puts "bias_final_ua = [format %.4f [expr {1e6 * $final}]]"
+    if {$final < 0.5 * $::bias_design} {
+        error "settled bias current [format %.4f [expr {1e6 * $final}]] uA is under half its design value"
+    }
+    expr {1e6 * [settle::time $times $bias [expr {0.9 * $final}] [expr {1.1 * $final}] 0]}
+}
+
+# ---------------------------------------------------------------------------
+# Pump into a held well
+# ---------------------------------------------------------------------------
+
+# Average current into VBB over whole periods after 1 us of start-up, and
+# the worst junction forward bias over the same span; returns the record
+proc held_well_figures {name} {
+    set record [load_record $name]
+    set times  [wave::column $record time]
+    figure iout_ua %.2f {
+        set current [wave::column $record i(vwell)]
+        expr {-1e6 * [cycles::mean $times $current 1e-6 3e-6]}
+    }
+    figure junction_forward_mv %.0f {
+        dict get [junction::worst $record [pump_junctions xpump ""] 1e-6 [lindex $times end]] mv
+    }
+    return $record
 }

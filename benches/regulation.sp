@@ -13,36 +13,37 @@ vrefsrc vrefs  0      {vref}
 rref    vrefs  vref   1k
 vclksrc clks   0      pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk    clks   clk    1k
-vrange  ranges 0      pwl(0 0 40u 0 40.001u {vdd})
+vrange  ranges 0      pwl(0 0 52u 0 52.001u {vdd})
 rrange  ranges range  1k
 
 * ---------------------------------------------------------------------------
 * Well load
 * ---------------------------------------------------------------------------
-* Sink current in uA: 1, 20 from 32 us, 1 again from 52 us. It falls to
+* Sink current in uA: 1, 20 from 44 us, 1 again from 64 us. It falls to
 * zero as VBB nears 0 V, so the bench never drives the well positive.
 cwell   vbb    0      200p
-vload   loadua 0      pwl(0 1 32u 1 32.001u 20 52u 20 52.001u 1)
+vload   loadua 0      pwl(0 1 44u 1 44.001u 20 64u 20 64.001u 1)
 bload   0      vbb    i = v(loadua) * 1e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 
 * ---------------------------------------------------------------------------
 * Segment windows
 * ---------------------------------------------------------------------------
 * 1: -0.5 V, 1 uA   2: -0.5 V, 20 uA   3: -1.0 V, 20 uA   4: -1.0 V, 1 uA
-* Each 1 uA window is sized for three ripple cycles; the first holds only
-* two at fast, which signoff/pending lists.
-vseg    seg    0      pwl(0 0 4u 0 4.001u 1 32u 1 32.001u 0 34u 0 34.001u 2
-+                         40u 2 40.001u 0 45u 0 45.001u 3 52u 3 52.001u 0
-+                         56u 0 56.001u 4 80u 4)
+* Each 1 uA window holds at least three whole ripple cycles. The first is
+* 40 us long, because at fast a -0.5 V cycle at 1 uA lasts up to 12 us.
+vseg    seg    0      pwl(0 0 4u 0 4.001u 1 44u 1 44.001u 0 46u 0 46.001u 2
++                         52u 2 52.001u 0 57u 0 57.001u 3 64u 3 64.001u 0
++                         68u 0 68.001u 4 92u 4)
 rseg    seg    0      1meg
 
 xtop    vdd 0 vbb vref clk range tonwell
 
 .ic v(vbb) = -0.5
-.save v(vbb) v(vdd) v(seg) v(xtop.det)
+.save v(vbb) v(vdd) i(vdd) v(seg) v(xtop.det)
 + v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.pwell_a) v(xtop.xpump.pwell_b) v(xtop.xpump.nwell_a) v(xtop.xpump.nwell_b)
-.tran 1n 80u 0 5n
++ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
+.tran 1n 92u 0 5n
 
 .control
 set num_threads=1
@@ -50,8 +51,9 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata regulation.txt v(vbb) v(vdd) v(seg) v(xtop.det)
+wrdata regulation.txt v(vbb) v(vdd) i(vdd) v(seg) v(xtop.det)
 + v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.pwell_a) v(xtop.xpump.pwell_b) v(xtop.xpump.nwell_a) v(xtop.xpump.nwell_b)
++ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
 .endc
 .end

@@ -40,14 +40,19 @@ foreach {index level low high} $bands {
 puts "segments_in_band = $in_band"
 
 # ---------------------------------------------------------------------------
-# Ripple and junctions
+# Ripple, supply current at 20 uA and junctions
 # ---------------------------------------------------------------------------
 
 figure ripple_1v0_mv %.1f {
     lassign [cycles::window $times $marker 3] from to
     expr {1000.0 * [cycles::peak_to_peak $times $vbb $from $to]}
 }
+figure idd_1v0_20ua_ua %.2f {
+    lassign [cycles::window $times $marker 3] from to
+    set current [wave::column $record i(vdd)]
+    expr {-1e6 * [dict get [cycles::whole_mean $times $current $det $half $from $to] mean]}
+}
 figure junction_forward_mv %.0f {
     set from [first_burst_done $times $det $half]
-    dict get [junction::worst $record [pump_junctions xtop.xpump] $from [lindex $times end]] mv
+    dict get [junction::worst $record [pump_junctions xtop.xpump xtop.] $from [lindex $times end]] mv
 }

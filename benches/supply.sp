@@ -26,7 +26,8 @@ xtop    vdd 0 vbb vref clk range tonwell
 .ic v(vbb) = -0.5
 .save v(vbb) v(vdd) i(vdd) v(xtop.det)
 + v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.pwell_a) v(xtop.xpump.pwell_b) v(xtop.xpump.nwell_a) v(xtop.xpump.nwell_b)
++ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
 .tran 1n 30u 0 5n
 
 .control
@@ -37,6 +38,7 @@ set wr_vecnames
 option numdgt=7
 wrdata supply.txt v(vbb) v(vdd) i(vdd) v(xtop.det)
 + v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.pwell_a) v(xtop.xpump.pwell_b) v(xtop.xpump.nwell_a) v(xtop.xpump.nwell_b)
++ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
 .endc
 .end

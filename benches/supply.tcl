@@ -21,5 +21,5 @@ figure level_v %.4f {
 }
 figure junction_forward_mv %.0f {
     set from [expr {max(3e-6, [first_burst_done $times $det $half])}]
-    dict get [junction::worst $record [pump_junctions xtop.xpump] $from $end] mv
+    dict get [junction::worst $record [pump_junctions xtop.xpump xtop.] $from $end] mv
 }

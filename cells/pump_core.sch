@@ -11,20 +11,42 @@ C {ipin.sym} -400 -860 0 0 {name=p1 lab=clk1}
 C {ipin.sym} -400 -820 0 0 {name=p2 lab=clk2}
 C {ipin.sym} -400 -780 0 0 {name=p3 lab=clk3}
 C {ipin.sym} -400 -740 0 0 {name=p4 lab=clk4}
-C {iopin.sym} -400 -700 0 0 {name=p5 lab=vbb}
-C {iopin.sym} -400 -660 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -620 0 0 {name=p7 lab=vss}
-T {Half A: pump and gate capacitors, switches, well followers} -20 -680 0 0 0.3 0.3 {}
-T {Half B: mirror of half A} 880 -680 0 0 0.3 0.3 {}
-T {Follower bias: two stacks between vss and VBB} 1880 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -560 0 0 {name=C1 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {ipin.sym} -400 -700 0 0 {name=p5 lab=clk5}
+C {ipin.sym} -400 -660 0 0 {name=p6 lab=clk6}
+C {ipin.sym} -400 -620 0 0 {name=p7 lab=clk7}
+C {ipin.sym} -400 -580 0 0 {name=p8 lab=clk8}
+C {iopin.sym} -400 -540 0 0 {name=p9 lab=vbb}
+C {iopin.sym} -400 -500 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 -460 0 0 {name=p11 lab=vss}
+C {iopin.sym} -400 -420 0 0 {name=p12 lab=pwell_a}
+C {iopin.sym} -400 -380 0 0 {name=p13 lab=pwell_b}
+C {iopin.sym} -400 -340 0 0 {name=p14 lab=nwell_a}
+C {iopin.sym} -400 -300 0 0 {name=p15 lab=nwell_b}
+T {Half A: capacitors, switches, well followers} -20 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -560 0 0 {name=C1A model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
 T {W=L 14u: 0.40 pF, gate swing 0.93 VDD} 60 -630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -590 0 0 {name=l1 lab=gate_a}
 C {lab_pin.sym} 0 -530 0 0 {name=l2 lab=clk1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -560 0 0 {name=C3 model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -560 0 0 {name=C3A model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 T {W=L 44.6u: 4.0 pF, 25 uA at ss 1.62 V} 480 -630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -590 0 0 {name=l3 lab=pump_a}
 C {lab_pin.sym} 420 -530 0 0 {name=l4 lab=clk3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -780 0 0 {name=C5A model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
+T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 60 -850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -810 0 0 {name=l5 lab=fol_a}
+C {lab_pin.sym} 0 -750 0 0 {name=l6 lab=clk5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -780 0 0 {name=C7A model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
+T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 480 -850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -810 0 0 {name=l7 lab=wg_a}
+C {lab_pin.sym} 420 -750 0 0 {name=l8 lab=clk7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=CKA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+T {W=L 4.5u: cancels the fol kick into the p-well} 60 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 530 0 0 {name=l9 lab=pwell_a}
+C {lab_pin.sym} 0 590 0 0 {name=l10 lab=pump_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 560 0 0 {name=CNA model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {W=L 3u: cancels the wg kick into the n-well} 480 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 530 0 0 {name=l11 lab=nwell_a}
+C {lab_pin.sym} 420 590 0 0 {name=l12 lab=pump_a}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -340 0 0 {name=MTA
 L=0.5
 W=10
@@ -40,10 +62,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 10u: tau 3 ns into 4 pF at ss} 60 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -370 0 0 {name=l5 lab=pump_a}
-C {lab_pin.sym} -20 -340 0 0 {name=l6 lab=pump_b}
-C {lab_pin.sym} 20 -310 0 0 {name=l7 lab=vbb}
-C {lab_pin.sym} 20 -340 0 0 {name=l8 lab=pwell_a}
+C {lab_pin.sym} 20 -370 0 0 {name=l13 lab=pump_a}
+C {lab_pin.sym} -20 -340 0 0 {name=l14 lab=pump_b}
+C {lab_pin.sym} 20 -310 0 0 {name=l15 lab=vbb}
+C {lab_pin.sym} 20 -340 0 0 {name=l16 lab=pwell_a}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -340 0 0 {name=MPA
 L=0.5
 W=20
@@ -59,14 +81,14 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 20u: full precharge in 30 ns at ss} 480 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 440 -370 0 0 {name=l9 lab=vss}
-C {lab_pin.sym} 400 -340 0 0 {name=l10 lab=gate_a}
-C {lab_pin.sym} 440 -310 0 0 {name=l11 lab=pump_a}
-C {lab_pin.sym} 440 -340 0 0 {name=l12 lab=nwell_a}
+C {lab_pin.sym} 440 -370 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 400 -340 0 0 {name=l18 lab=gate_a}
+C {lab_pin.sym} 440 -310 0 0 {name=l19 lab=pump_a}
+C {lab_pin.sym} 440 -340 0 0 {name=l20 lab=nwell_a}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -120 0 0 {name=MXLA
 L=0.5
-W=32
-nf=4
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,11 +99,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 32u: p-well tracks a 0.2 ns step 2 edge} 60 -190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -150 0 0 {name=l13 lab=pump_a}
-C {lab_pin.sym} -20 -120 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 20 -90 0 0 {name=l15 lab=pwell_a}
-C {lab_pin.sym} 20 -120 0 0 {name=l16 lab=pwell_a}
+T {W 16u: p-well follows a 1 ns step 2 edge} 60 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -150 0 0 {name=l21 lab=pump_a}
+C {lab_pin.sym} -20 -120 0 0 {name=l22 lab=fol_a}
+C {lab_pin.sym} 20 -90 0 0 {name=l23 lab=pwell_a}
+C {lab_pin.sym} 20 -120 0 0 {name=l24 lab=pwell_a}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -120 0 0 {name=MXHA
 L=0.5
 W=16
@@ -97,32 +119,13 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 16u: pulls p-well back to VBB at step 7} 480 -190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 440 -150 0 0 {name=l17 lab=vbb}
-C {lab_pin.sym} 400 -120 0 0 {name=l18 lab=pump_a}
-C {lab_pin.sym} 440 -90 0 0 {name=l19 lab=pwell_a}
-C {lab_pin.sym} 440 -120 0 0 {name=l20 lab=pwell_a}
+C {lab_pin.sym} 440 -150 0 0 {name=l25 lab=vbb}
+C {lab_pin.sym} 400 -120 0 0 {name=l26 lab=pump_a}
+C {lab_pin.sym} 440 -90 0 0 {name=l27 lab=pwell_a}
+C {lab_pin.sym} 440 -120 0 0 {name=l28 lab=pwell_a}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MWHA
 L=0.5
-W=32
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {W 32u: n-well tracks a 0.2 ns step 7 edge} 60 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 70 0 0 {name=l21 lab=nwell_a}
-C {lab_pin.sym} -20 100 0 0 {name=l22 lab=pbias}
-C {lab_pin.sym} 20 130 0 0 {name=l23 lab=pump_a}
-C {lab_pin.sym} 20 100 0 0 {name=l24 lab=nwell_a}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 100 0 0 {name=MWLA
-L=0.5
-W=16
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,11 +137,30 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 16u: pulls n-well back to vss at step 2} 480 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 440 70 0 0 {name=l25 lab=nwell_a}
-C {lab_pin.sym} 400 100 0 0 {name=l26 lab=pump_a}
-C {lab_pin.sym} 440 130 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 440 100 0 0 {name=l28 lab=nwell_a}
+T {W 24u: n-well follows a 1 ns step 7 edge} 60 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 70 0 0 {name=l29 lab=nwell_a}
+C {lab_pin.sym} -20 100 0 0 {name=l30 lab=wg_a}
+C {lab_pin.sym} 20 130 0 0 {name=l31 lab=pump_a}
+C {lab_pin.sym} 20 100 0 0 {name=l32 lab=nwell_a}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 100 0 0 {name=MWLA
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W 24u: holds n-well at vss through step 2} 480 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 70 0 0 {name=l33 lab=nwell_a}
+C {lab_pin.sym} 400 100 0 0 {name=l34 lab=pump_a}
+C {lab_pin.sym} 440 130 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 440 100 0 0 {name=l36 lab=nwell_a}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 320 0 0 {name=MCA
 L=0.5
 W=2
@@ -154,10 +176,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 2u: restores gate top in 30 ns} 60 250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 290 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} -20 320 0 0 {name=l30 lab=gate_b}
-C {lab_pin.sym} 20 350 0 0 {name=l31 lab=gate_a}
-C {lab_pin.sym} 20 320 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 20 290 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} -20 320 0 0 {name=l38 lab=gate_b}
+C {lab_pin.sym} 20 350 0 0 {name=l39 lab=gate_a}
+C {lab_pin.sym} 20 320 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 320 0 0 {name=MSA
 L=0.5
 W=1
@@ -173,18 +195,73 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 1u: start clamp, off in operation} 480 250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 440 290 0 0 {name=l33 lab=gate_a}
-C {lab_pin.sym} 400 320 0 0 {name=l34 lab=vss}
-C {lab_pin.sym} 440 350 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} 440 320 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -560 0 0 {name=C2 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 440 290 0 0 {name=l41 lab=gate_a}
+C {lab_pin.sym} 400 320 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 440 350 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 440 320 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 760 0 0 {name=MFA
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W 2u: clamps fol top at 0 V} 60 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 730 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} -20 760 0 0 {name=l46 lab=fol_b}
+C {lab_pin.sym} 20 790 0 0 {name=l47 lab=fol_a}
+C {lab_pin.sym} 20 760 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 760 0 0 {name=MGA
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W 2u: clamps wg top at 0 V} 480 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 730 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 400 760 0 0 {name=l50 lab=wg_b}
+C {lab_pin.sym} 440 790 0 0 {name=l51 lab=wg_a}
+C {lab_pin.sym} 440 760 0 0 {name=l52 lab=vss}
+T {Half B: mirror of half A} 880 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -560 0 0 {name=C1B model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
 T {W=L 14u: 0.40 pF, gate swing 0.93 VDD} 960 -630 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -590 0 0 {name=l37 lab=gate_b}
-C {lab_pin.sym} 900 -530 0 0 {name=l38 lab=clk2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -560 0 0 {name=C4 model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -590 0 0 {name=l53 lab=gate_b}
+C {lab_pin.sym} 900 -530 0 0 {name=l54 lab=clk2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -560 0 0 {name=C3B model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 T {W=L 44.6u: 4.0 pF, 25 uA at ss 1.62 V} 1380 -630 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 -590 0 0 {name=l39 lab=pump_b}
-C {lab_pin.sym} 1320 -530 0 0 {name=l40 lab=clk4}
+C {lab_pin.sym} 1320 -590 0 0 {name=l55 lab=pump_b}
+C {lab_pin.sym} 1320 -530 0 0 {name=l56 lab=clk4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C5B model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
+T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 960 -850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -810 0 0 {name=l57 lab=fol_b}
+C {lab_pin.sym} 900 -750 0 0 {name=l58 lab=clk6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -780 0 0 {name=C7B model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
+T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 1380 -850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 -810 0 0 {name=l59 lab=wg_b}
+C {lab_pin.sym} 1320 -750 0 0 {name=l60 lab=clk8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 560 0 0 {name=CKB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+T {W=L 4.5u: cancels the fol kick into the p-well} 960 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 530 0 0 {name=l61 lab=pwell_b}
+C {lab_pin.sym} 900 590 0 0 {name=l62 lab=pump_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 560 0 0 {name=CNB model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {W=L 3u: cancels the wg kick into the n-well} 1380 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 530 0 0 {name=l63 lab=nwell_b}
+C {lab_pin.sym} 1320 590 0 0 {name=l64 lab=pump_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -340 0 0 {name=MTB
 L=0.5
 W=10
@@ -200,10 +277,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 10u: tau 3 ns into 4 pF at ss} 960 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -370 0 0 {name=l41 lab=pump_b}
-C {lab_pin.sym} 880 -340 0 0 {name=l42 lab=pump_a}
-C {lab_pin.sym} 920 -310 0 0 {name=l43 lab=vbb}
-C {lab_pin.sym} 920 -340 0 0 {name=l44 lab=pwell_b}
+C {lab_pin.sym} 920 -370 0 0 {name=l65 lab=pump_b}
+C {lab_pin.sym} 880 -340 0 0 {name=l66 lab=pump_a}
+C {lab_pin.sym} 920 -310 0 0 {name=l67 lab=vbb}
+C {lab_pin.sym} 920 -340 0 0 {name=l68 lab=pwell_b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -340 0 0 {name=MPB
 L=0.5
 W=20
@@ -219,14 +296,14 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 20u: full precharge in 30 ns at ss} 1380 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1340 -370 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1300 -340 0 0 {name=l46 lab=gate_b}
-C {lab_pin.sym} 1340 -310 0 0 {name=l47 lab=pump_b}
-C {lab_pin.sym} 1340 -340 0 0 {name=l48 lab=nwell_b}
+C {lab_pin.sym} 1340 -370 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 1300 -340 0 0 {name=l70 lab=gate_b}
+C {lab_pin.sym} 1340 -310 0 0 {name=l71 lab=pump_b}
+C {lab_pin.sym} 1340 -340 0 0 {name=l72 lab=nwell_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -120 0 0 {name=MXLB
 L=0.5
-W=32
-nf=4
+W=16
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,11 +314,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 32u: p-well tracks a 0.2 ns step 2 edge} 960 -190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 -150 0 0 {name=l49 lab=pump_b}
-C {lab_pin.sym} 880 -120 0 0 {name=l50 lab=nbias}
-C {lab_pin.sym} 920 -90 0 0 {name=l51 lab=pwell_b}
-C {lab_pin.sym} 920 -120 0 0 {name=l52 lab=pwell_b}
+T {W 16u: p-well follows a 1 ns step 2 edge} 960 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 -150 0 0 {name=l73 lab=pump_b}
+C {lab_pin.sym} 880 -120 0 0 {name=l74 lab=fol_b}
+C {lab_pin.sym} 920 -90 0 0 {name=l75 lab=pwell_b}
+C {lab_pin.sym} 920 -120 0 0 {name=l76 lab=pwell_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 -120 0 0 {name=MXHB
 L=0.5
 W=16
@@ -257,32 +334,13 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 16u: pulls p-well back to VBB at step 7} 1380 -190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1340 -150 0 0 {name=l53 lab=vbb}
-C {lab_pin.sym} 1300 -120 0 0 {name=l54 lab=pump_b}
-C {lab_pin.sym} 1340 -90 0 0 {name=l55 lab=pwell_b}
-C {lab_pin.sym} 1340 -120 0 0 {name=l56 lab=pwell_b}
+C {lab_pin.sym} 1340 -150 0 0 {name=l77 lab=vbb}
+C {lab_pin.sym} 1300 -120 0 0 {name=l78 lab=pump_b}
+C {lab_pin.sym} 1340 -90 0 0 {name=l79 lab=pwell_b}
+C {lab_pin.sym} 1340 -120 0 0 {name=l80 lab=pwell_b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 100 0 0 {name=MWHB
 L=0.5
-W=32
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {W 32u: n-well tracks a 0.2 ns step 7 edge} 960 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 70 0 0 {name=l57 lab=nwell_b}
-C {lab_pin.sym} 880 100 0 0 {name=l58 lab=pbias}
-C {lab_pin.sym} 920 130 0 0 {name=l59 lab=pump_b}
-C {lab_pin.sym} 920 100 0 0 {name=l60 lab=nwell_b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 100 0 0 {name=MWLB
-L=0.5
-W=16
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,11 +352,30 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 16u: pulls n-well back to vss at step 2} 1380 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1340 70 0 0 {name=l61 lab=nwell_b}
-C {lab_pin.sym} 1300 100 0 0 {name=l62 lab=pump_b}
-C {lab_pin.sym} 1340 130 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1340 100 0 0 {name=l64 lab=nwell_b}
+T {W 24u: n-well follows a 1 ns step 7 edge} 960 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 70 0 0 {name=l81 lab=nwell_b}
+C {lab_pin.sym} 880 100 0 0 {name=l82 lab=wg_b}
+C {lab_pin.sym} 920 130 0 0 {name=l83 lab=pump_b}
+C {lab_pin.sym} 920 100 0 0 {name=l84 lab=nwell_b}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 100 0 0 {name=MWLB
+L=0.5
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {W 24u: holds n-well at vss through step 2} 1380 30 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 70 0 0 {name=l85 lab=nwell_b}
+C {lab_pin.sym} 1300 100 0 0 {name=l86 lab=pump_b}
+C {lab_pin.sym} 1340 130 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1340 100 0 0 {name=l88 lab=nwell_b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 320 0 0 {name=MCB
 L=0.5
 W=2
@@ -314,10 +391,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 2u: restores gate top in 30 ns} 960 250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 290 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 880 320 0 0 {name=l66 lab=gate_a}
-C {lab_pin.sym} 920 350 0 0 {name=l67 lab=gate_b}
-C {lab_pin.sym} 920 320 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 920 290 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 880 320 0 0 {name=l90 lab=gate_a}
+C {lab_pin.sym} 920 350 0 0 {name=l91 lab=gate_b}
+C {lab_pin.sym} 920 320 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 320 0 0 {name=MSB
 L=0.5
 W=1
@@ -333,55 +410,13 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {W 1u: start clamp, off in operation} 1380 250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1340 290 0 0 {name=l69 lab=gate_b}
-C {lab_pin.sym} 1300 320 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 1340 350 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1340 320 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -560 0 0 {name=MBS
+C {lab_pin.sym} 1340 290 0 0 {name=l93 lab=gate_b}
+C {lab_pin.sym} 1300 320 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1340 350 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1340 320 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 760 0 0 {name=MFB
 L=0.5
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-T {W 8u: strong top, nbias near VBB + 0.57 V at -1.0 V} 1960 -630 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 -590 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1880 -560 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} 1920 -530 0 0 {name=l75 lab=nbias}
-C {lab_pin.sym} 1920 -560 0 0 {name=l76 lab=vbb}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 -340 0 0 {name=MBN
-L=8
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-T {L 8u: weak diode, takes most of VBB} 1960 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 -370 0 0 {name=l77 lab=nbias}
-C {lab_pin.sym} 1880 -340 0 0 {name=l78 lab=nbias}
-C {lab_pin.sym} 1920 -310 0 0 {name=l79 lab=vbb}
-C {lab_pin.sym} 1920 -340 0 0 {name=l80 lab=vbb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -340 0 0 {name=CNB model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
-T {W=L 10u: 0.2 pF, nbias rides on VBB} 2360 -410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2300 -370 0 0 {name=l81 lab=nbias}
-C {lab_pin.sym} 2300 -310 0 0 {name=l82 lab=vbb}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 100 0 0 {name=MBP
-L=0.5
-W=16
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -393,14 +428,14 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 16u: pbias near -0.65 V at the -1.0 V range} 1960 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 70 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 1880 100 0 0 {name=l84 lab=pbias}
-C {lab_pin.sym} 1920 130 0 0 {name=l85 lab=pbias}
-C {lab_pin.sym} 1920 100 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 320 0 0 {name=MBM
+T {W 2u: clamps fol top at 0 V} 960 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 730 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 880 760 0 0 {name=l98 lab=fol_a}
+C {lab_pin.sym} 920 790 0 0 {name=l99 lab=fol_b}
+C {lab_pin.sym} 920 760 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 760 0 0 {name=MGB
 L=0.5
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -409,15 +444,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 1u: sink set by nbias, pbias near VBB at -0.5 V} 1960 250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1920 290 0 0 {name=l87 lab=pbias}
-C {lab_pin.sym} 1880 320 0 0 {name=l88 lab=nbias}
-C {lab_pin.sym} 1920 350 0 0 {name=l89 lab=vbb}
-C {lab_pin.sym} 1920 320 0 0 {name=l90 lab=vbb}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 100 0 0 {name=CPB model=cap_mim_m3_1 W=10.0 L=10.0 MF=1 spiceprefix=X}
-T {W=L 10u: 0.2 pF, absorbs gate kicks} 2360 30 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2300 70 0 0 {name=l91 lab=pbias}
-C {lab_pin.sym} 2300 130 0 0 {name=l92 lab=vss}
+T {W 2u: clamps wg top at 0 V} 1380 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 730 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 1300 760 0 0 {name=l102 lab=wg_a}
+C {lab_pin.sym} 1340 790 0 0 {name=l103 lab=wg_b}
+C {lab_pin.sym} 1340 760 0 0 {name=l104 lab=vss}
+T {Follower gates move with their own pump node:} -400 -180 0 0 0.2 0.2 {}
+T {fol high from step 2 to 7, wg high from step 2 to 7,} -400 -160 0 0 0.2 0.2 {}
+T {fol falls ahead of the step 7 rise, wg rises ahead of the step 2 fall.} -400 -140 0 0 0.2 0.2 {}

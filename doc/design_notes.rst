@@ -145,8 +145,76 @@ Follower bias pulled by the pump edges
    -0.46 V. At fast and -1.0 V pbias does hold, and the n-well followers
    then leak against the weak hold device, pulling the n-well 386 mV below
    the substrate. The followers were widened to 32 um and 16 um, which
-   helped with the well estimate; a low-impedance follower bias is still
-   open (pump_core block bench, all corners).
+   helped with the well estimate, and the stacks were later replaced by
+   boosted follower gates (pump_core block bench, all corners).
+
+Well followers conducting both ways
+   The first cut's followers took their gates from bias stacks between vss
+   and VBB, so each one conducted whenever its far terminal moved, in either
+   direction. With VBB held at -1.46 V about 25 uA flowed back from the high
+   pump node through the p-well follower and hold device into VBB, and on
+   each falling pump edge the n-well follower dragged its n-well 381 mV
+   (typical) to 430 mV (fast) below the substrate. The stacks are gone. Each
+   follower gate is now a boosted node of its own (fol_a for the p-well
+   follower, wg_a for the n-well follower), a MIM from a clock-generator
+   phase with its top clamped at 0 V by a cross-coupled PMOS pair, so it
+   swings from 0 V to about -0.9 VDD in phase with its own pump node
+   (capacity bench, every corner).
+
+P-well diode model singular
+   The kit's p-well to deep n-well diode has rs = 900e-12 at an area scale
+   of 1e12. In ngspice its operating point fails with a singular matrix at
+   the p-well node, and in a transient the node then carried about 35 uA of
+   spurious current from the pump node into VBB, which halved the pump
+   capacity (28 uA against 62 uA at typical). This is also why the first
+   cut saw the diode conduct in reverse and dropped it. spice/wells.spice
+   holds copies of the kit's well junction models with rs = 0 (diode test
+   deck and capacity bench, typical).
+
+Follower gate ahead of the pump edge
+   With fol_a driven from the NOR output, it rose about 0.5 ns before the
+   pump node fell. At -0.5 V the p-well follower then conducted from the
+   pump node, still at 0 V, into the p-well and lifted it 172 mV over VBB,
+   and the p-well lagged its pump node by 439 mV (capacity bench, fast,
+   VBB held at -0.5 V). The clk3 and clk4 drivers now have split gate
+   drives, each turning its output device off fast and on over about 1 ns.
+   fol_a is taken from the NMOS gate through a low-threshold inverter, so
+   it rises as the pump node starts to fall and falls before it rises.
+   wg_a is taken from the PMOS gate through a high-threshold inverter, so
+   it rises before the pump node falls and falls as it starts to rise.
+
+N-well follower on before the rise
+   wg_a driven ahead of the step 7 edge turned the n-well follower on while
+   its pump node still sat at VBB, and it pulled the n-well to -0.37 V
+   (capacity bench, typical). It now follows the PMOS gate as above.
+
+Follower gates kicking their wells
+   fol_a rising by 1.8 V coupled 0.13 to 0.26 V into the p-well through the
+   follower's gate just as the pump node fell, so the p-well started late
+   and lagged by up to 456 mV (capacity bench, fast, VBB held at -0.5 V).
+   wg_a does the same to the n-well at step 7. A small MIM from each well
+   to its pump node (4.5 um for the p-well, 3 um for the n-well) cancels
+   the kick and makes the well start to follow its pump node by capacitive
+   division. A 7 um p-well capacitor overshot at step 7 and forward-biased
+   the p-well over VBB by 425 mV at fast; 4.5 um keeps both edges under
+   230 mV (capacity bench at fast and slow, supply bench at typical and
+   fast).
+
+Gaps after steps 3 and 7
+   The slower turn-on of the clk3 and clk4 output devices delayed their
+   rising edges, and the gaps to the falling edges of clk2 and clk1 shrank
+   from about 2 ns to 0.51 ns at slow. The clk1 and clk2 pull-ups of the
+   pre-driver are now 3 um long and the clk3 and clk4 PMOS turn-on devices
+   2.5 um long, which gives gaps of at least 1.65 ns at slow, 1.96 ns at
+   typical and 2.35 ns at fast (clkgen bench, each corner).
+
+Follower inverters at fast
+   At fast, wg_b fell 0.8 ns after its pump node started to rise, because
+   the output PMOS of clk4 turns on at a higher gate voltage than the
+   inverter switched at, and the pump node rose 303 mV over its n-well
+   (supply bench, fast). The weak device of each follower inverter is now
+   1 um long, which moves its threshold towards the rail; the worst forward
+   bias is 221 mV there.
 
 4. Whole circuit
 ================
@@ -192,5 +260,5 @@ Level below the trip at -0.5 V
 N-well pulled below the substrate
    At fast and -1.0 V the n-well followers leak against the weak hold
    device while pbias sits at -0.64 V, and at the load step the n-wells fell
-   430 mV below the substrate (typical 380 mV). A low-impedance follower bias
-   is still open (regulation bench, typical and fast, reltol 1e-4).
+   430 mV below the substrate (typical 380 mV). The boosted follower gates
+   of section 3 removed it (regulation bench, typical and fast, reltol 1e-4).

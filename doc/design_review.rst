@@ -129,3 +129,187 @@ A second reading of the plan raised the two cases in the next table.
      - logic bench cases for both range changes.
      - Not built yet: the rule is in the control logic's description and
        the case is on signoff/pending.
+
+3. Review of the first cut
+==========================
+
+The first cut was reviewed by reading its netlists and its regulation
+waveforms at typical and fast, and by decks of the pump core and of the
+whole circuit. The findings on the pump core and the benches are given in
+the next table. R15 to R17 belong to the control logic, the model and the
+datasheet, and are not yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R9
+     - The worst junction forward bias (381 mV typical, 430 mV fast) was
+       a precharge n-well kicked below the substrate on each falling pump
+       edge, before its hold device conducted, while the n-well follower
+       on its fixed bias conducted too.
+     - high
+     - The n-well follower takes its gate from a boosted node (wg) that
+       turns it off before its pump node falls; the pump edges take about
+       1 ns from split gate drives; small kick capacitors from each well to
+       its pump node; the well junctions are simulated.
+     - ``junction_forward_mv`` of the capacity, supply and regulation
+       benches, and of the crossed-corner capacity runs.
+     - Met on the extracted core; the figures are in the README's results
+       and in the design notes, section 3.
+   * - R10
+     - Followers on fixed bias stacks conducted both ways: 24.7 uA went
+       back into VBB held at -1.46 V; after a 20 us clock stop the first
+       edges lifted a pump node 452 mV over its n-well at fast.
+     - high
+     - Each follower gate is driven in phase with its own pump node: fol
+       (p-well follower) high from step 2 to step 7, wg (n-well follower)
+       low from step 7 to step 2. The bias stacks are removed.
+     - The current through the p-well hold devices into VBB, from
+       ``signoff sim --schematic`` of the capacity deck with device probes
+       added (a copy outside the project); the clockstop bench as the row
+       ``junction_forward_clockstop``.
+     - 1.45 uA per half, 2.9 uA of the 59.9 uA delivered at -1.0 V,
+       typical; 2.7 uA of 21.3 uA at -1.46 V (first cut 24.7 uA). Most of
+       it is the charge of the p-well kick capacitor at step 7 and the late
+       fall of fol (C4, C5 below); it is listed on signoff/pending. Clock
+       stop: at most 219 mV (fast).
+   * - R11
+     - The schematic carried no well junctions.
+     - high
+     - spice/wells.spice holds the p-well to deep n-well, substrate to
+       n-well and substrate to deep n-well junctions with the areas and
+       perimeters that layout/pump_core.tcl prints. Magic's extraction
+       gives the n-wells and deep n-well their area capacitance, so the
+       junction file keeps only their sidewall part; the p-well to deep
+       n-well junction keeps both.
+     - Every bench that holds the pump core; the wells bench as the row
+       ``well_charge_balance``.
+     - pump_well_capacitance has left signoff/pending. The kit's p-well
+       model itself failed the charge balance (277 nA against a 90 fF
+       capacitor's 8.8 nA), so the file holds copies with rs = 0.
+   * - R12
+     - The first 1 uA regulation window held 2 whole cycles at fast.
+     - medium
+     - The window is 40 us (from 28 us); the run is 92 us.
+     - Rows ``segment_cycles_0v5`` and ``segment_cycles_1v0``, at least
+       three.
+     - See the README's results.
+   * - R13
+     - The planted start-up fault reran the whole-circuit start-up bench
+       at three corners, 593 s of CI.
+     - medium
+     - A bias bench of the bias cell into the comparator, with its own row
+       ``bias_alone_startup``; the fault aims at that row.
+     - The fault check of ``signoff run signoff/tonwell.toml``.
+     - The fault turns the row from met to failed; its reruns take
+       seconds.
+   * - R14
+     - Current efficiency at -1.0 V and 20 uA was 49 to 66%.
+     - medium
+     - The clk3 and clk4 output devices no longer conduct together (split
+       gate drives), and the followers no longer return charge at a
+       static rate.
+     - ``idd_1v0_20ua_ua`` of the regulation bench; ``idd_ua`` of the
+       capacity bench.
+     - See the README's results.
+
+4. Review of the changed pump core
+==================================
+
+The changed pump core (boosted follower gates, kick capacitors, split
+gate drives and four follower clocks) was reviewed before it was drawn, by
+a reviewer who had only the specification and the changed plan and who
+ran small decks of its own with ideal phase sources. The findings are given
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C1
+     - The kit's p-well to deep n-well model does not conserve charge in
+       a transient: 240 um2 under a 1 V, 10 MHz square wave leaked -35 fC a
+       cycle with trapezoidal integration and +20 fC with gear, and the
+       capacity bench read 57 to 103 uA with the integrator.
+     - high
+     - Copies of the well junction models with rs = 0 (done before the
+       review reached the plan's figures).
+     - The wells bench, row ``well_charge_balance``, at every corner.
+     - Met; every figure of this release uses the copies.
+   * - C2
+     - The long-L turn-on devices of the clock generator starve at low
+       supply: at 1.0 V the clk3 gate drive never reaches the threshold.
+     - medium
+     - Three fixes were tried: res_high_po ramps (runt phases and
+       overlaps at typical), LVT turn-on devices (the 1.0 V run works but
+       the junctions reach 479 to 521 mV at fast, -0.5 V), and a shorter
+       clk1/clk2 pull-up (the 1.0 V run still fails, and 521 mV at fast).
+     - lowsupply bench at 1.2 V (binding) and 1.0 V (stretch).
+     - The 1.2 V row is met (-0.4953 V, extracted core). At 1.0 V
+       ngspice stops with its time step too small; the stretch row is on
+       signoff/pending.
+   * - C3
+     - The substrate to n-well model is not in the kit's combined
+       library that the simulations load.
+     - low
+     - spice/wells.spice holds its own card with the kit's parameters.
+       The corner multipliers of its sidewall capacitance (1.04 at ss,
+       0.94 at ff) are not applied.
+     - Every bench that holds the pump core loads the file.
+     - Closed.
+   * - C4
+     - The first inverter of clk5 has a weak pull-up, so fol falls 0.17
+       to 0.36 ns after its pump node starts to rise at step 7, and the
+       p-well follower and hold device conduct together (about 55 fC a
+       half cycle).
+     - low
+     - A NAND and NOR with a fast path from c3x was tried together with
+       the LVT turn-on devices of C2; it was not kept.
+     - The back current of R10.
+     - Open, with R10's figure, on signoff/pending.
+   * - C5
+     - The kick capacitors help on one edge and hurt on the other; the
+       review's decks found 258 mV with them and 252 mV without.
+     - low
+     - Kept: without the p-well capacitor the p-well lagged its pump node
+       by 456 mV at fast, -0.5 V (capacity bench); 7 um overshot to
+       425 mV over VBB at step 7; 4.5 um keeps both edges under 230 mV.
+     - Capacity, supply, regulation and crossed-corner runs.
+     - Met; the capacitor costs about 1 uA of the R10 back current.
+   * - C6
+     - From the zero state the first edges lift fol, wg and gate to about
+       +1.1 V at slow, forward-biasing the clamp p+ into its n-well at vss.
+     - low
+     - Not fixed in this release. The start-up bench prints no junction
+       figure.
+     - None yet.
+     - Listed on signoff/pending.
+
+5. Layout matching
+==================
+
+The plan asks for the two halves of the pump core to be symmetric. The
+script draws half A with one procedure and half B with the same procedure
+with x mirrored about the centre line, from one set of size variables, so
+every device, well, capacitor and route of half B is the mirror image of
+its twin in half A. Nets that cross between the halves (the cross-coupled
+gates of the transfer switches and the three clamp pairs) cannot be their
+own mirror images, so a separate procedure draws those crossings on two
+metal 3 levels; a KLayout XOR of the mirrored left half against the right
+half showed differences only there. The two transfer p-wells share one
+deep n-well and are separated by a 2 um n-well strip, with their taps
+1.2 um clear of it. The planted fault that leaves the strip out joins the
+p-wells, and LVS catches it.

@@ -15,7 +15,7 @@ per clock cycle. A level detector gates the pump clock, and the static pin
 The blocks are connected as shown below.
 
 ```
- clk (10 MHz) --> clkgen --clk1..clk4--> pump_core --> vbb --> 200 pF p-well, 1-20 uA leakage
+ clk (10 MHz) --> clkgen --clk1..clk8--> pump_core --> vbb --> 200 pF p-well, 1-20 uA leakage
                     ^ det                                 |
                     |                                     v
  bias --ibias--> comparator <--tap-- divider <-- vref (1.0 V), range
@@ -23,13 +23,24 @@ The blocks are connected as shown below.
 
 | Block      | View              | Function                                                        |
 |------------|-------------------|-----------------------------------------------------------------|
-| pump_core  | cells/pump_core.sch | two-phase pump, 4.0 pF MIMs, switched transfer and precharge wells |
-| clkgen     | cells/clkgen.sch  | Schmitt input, det sampled at both clock edges, four phases     |
+| pump_core  | cells/pump_core.sch, layout/pump_core.tcl | two-phase pump, 4.0 pF MIMs, switched wells with boosted follower gates; drawn |
+| wells      | spice/wells.spice | the pump core's well junctions, beside the core               |
+| clkgen     | cells/clkgen.sch  | Schmitt input, det sampled at both clock edges, four phases and four follower clocks |
 | divider    | cells/divider.sch | res_high_po string from vref to vbb, LVT range switch           |
 | comparator | cells/comparator.sch | hysteretic comparator, PMOS input at 0 V                      |
 | bias       | cells/bias.sch    | beta multiplier with start-up, 0.25 uA                          |
 | detector   | spice/detector.spice | divider and comparator                                       |
-| tonwell    | spice/tonwell.spice | top level; estimated wire loads in spice/wires.spice          |
+| tonwell    | spice/tonwell.spice | top level; estimated wire loads between blocks in spice/wires.spice |
+
+The pump core is drawn by one Magic script. Its four wells are ports, and
+their junctions (p-well to deep n-well, substrate to n-well, substrate to
+deep n-well) sit in spice/wells.spice with the areas that the script
+prints, so LVS compares the core alone. Each switched-well follower takes
+its gate from a boosted node driven in phase with its own pump node by one
+of the clock generator's follower clocks (clk5 to clk8), so no follower
+conducts while its pump node sits on the far side of its well's rail.
+Every bench simulates the extracted core (capacitance only); the other
+blocks are schematics with estimated wire loads.
 
 The top level `tonwell` has the ports in the next table. The control logic
 (rst_n, ready) is not built yet.
@@ -98,36 +109,54 @@ ends SIGNOFF OPEN.
 ## 3. Use
 
 The main job is the regulation transient of the whole circuit at the typical
-corner, which prints its segment levels and the ripple:
+corner, which prints its segment levels, the ripple and the supply current
+at -1.0 V and 20 uA:
 
     make sim
+
+It builds the netlists and the pump core's GDS, runs for about MAINJOB
+minutes on an otherwise idle machine, and ends with status 0 whenever the
+simulation ran. A row that the run misses is printed as a plain line
+(`main job misses row ...`); only a run that fails to simulate ends with an
+error.
 
 The tests and sign-off run with:
 
     make test
 
-It builds every netlist from its schematic, runs the known-answer tests of
-the measurement scripts (`tclsh tests/run.tcl`), runs `signoff run` on each
-configuration in signoff/ and prints signoff/pending. Only SIGNOFF PASS is
-signed off. A run whose failures all stand in signoff/pending ends SIGNOFF
-OPEN.
+It builds every netlist from its schematic and the pump core's GDS from
+layout/pump_core.tcl, runs the known-answer tests of the measurement
+scripts (`tclsh tests/run.tcl`), runs `signoff run` on each configuration
+in signoff/ and prints signoff/pending. Only SIGNOFF PASS is signed off. A
+run whose failures all stand in signoff/pending ends SIGNOFF OPEN.
+
+The following targets are run by hand and are not part of CI.
+
+| Target            | What it does                                                        |
+|-------------------|---------------------------------------------------------------------|
+| `make layout`     | draws the pump core in Magic, writes build/gds/pump_core.gds        |
+| `make layout-png` | renders doc/pump_core_layout.png from the GDS with KLayout's Python |
+| `make crossed`    | runs each block's shortest bench at eight crossed corners (doc/crossed_corners.rst) |
 
 ## 4. Tools
 
 The project needs the following tools on PATH: `signoff` (the sign-off
-command, which runs the benches at each corner and judges every row),
-ngspice, xschem, tclsh, make and the sky130A kit under `$PDK_ROOT`.
-`.ci/run` installs tcl and make from Debian's packages where they are
-missing.
+command, which runs the benches at each corner, checks the drawn core's
+DRC and LVS and judges every row), ngspice, xschem, magic, tclsh, make and
+the sky130A kit under `$PDK_ROOT`. `make layout-png` uses KLayout's Python
+module under `$PYTHON_EXE`. `.ci/run` installs tcl and make from Debian's
+packages where they are missing.
 
 ## 5. Files
 
 | Path     | Contents                                                    |
 |----------|-------------------------------------------------------------|
 | cells/   | xschem leaf schematics                                      |
-| spice/   | levels above the leaves and the estimated wire loads        |
+| spice/   | levels above the leaves, the pump core's well junctions and the estimated wire loads |
+| layout/  | the pump core's Magic script and the picture script         |
 | benches/ | ngspice decks, one a bench, and their Tcl post scripts      |
 | measure/ | Tcl measurement scripts                                     |
-| tests/   | known-answer tests (run.tcl) and their cases                |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/     | design review and design notes                              |
+| tests/   | known-answer tests (run.tcl), their cases and the planted faults |
+| signoff/ | sign-off configurations, the locked limits, the pending list |
+| crossed/ | the crossed-corner configuration, its make rules and summary |
+| doc/     | design review, design notes, crossed-corner results, layout picture |
