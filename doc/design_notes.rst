@@ -216,6 +216,19 @@ Follower inverters at fast
    1 um long, which moves its threshold towards the rail; the worst forward
    bias is 221 mV there.
 
+Turn-on ramps starved at 1.0 V
+   The long-L devices that turn the pump drivers on slowly carry almost no
+   current at 1.0 V, and the lowsupply run at 1.0 V stops with ngspice's
+   time step too small (at the clk1 pre-driver, 12.9 us, typical). Three
+   fixes were run. res_high_po resistors in series with short devices gave
+   runt pulses on clk3 and phase edges out of order at typical and fast
+   (clkgen bench). LVT turn-on devices ran at 1.0 V (-0.4931 V) but turned
+   the drivers on faster at fast, and the junctions reached 479 to 521 mV
+   there (supply bench, fast). LVT or shorter clk1/clk2 pull-ups alone left
+   the 1.0 V run failing (at the n-well node) and moved the step 3 and
+   step 7 timing, 521 mV at fast. None was kept; the 1.2 V row is met
+   (-0.4953 V, extracted core) and the 1.0 V stretch row is open.
+
 4. Whole circuit
 ================
 
@@ -262,3 +275,14 @@ N-well pulled below the substrate
    device while pbias sits at -0.64 V, and at the load step the n-wells fell
    430 mV below the substrate (typical 380 mV). The boosted follower gates
    of section 3 removed it (regulation bench, typical and fast, reltol 1e-4).
+
+Longer whole-circuit runs
+   With the redesigned pump core and clock generator the whole-circuit
+   benches take about twice as long as in the first cut: the supply bench
+   took 4.0 min (schematic) and 4.8 min (extracted core) on a machine with
+   three runs going, and in CI with every core busy the regulation run at
+   fast took 22 min and those at typical, the start-up runs and the supply
+   run passed their first time-outs (25, 15 and 6 min). With the time-outs
+   raised, the regulation runs took 18 to 22 min, the start-up runs 16 to
+   17 min and the whole of CI about 31 min on 8 cores, against 14 min for
+   the first cut. The cause of the slowdown is not yet found.

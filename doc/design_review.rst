@@ -34,7 +34,7 @@ The first review found the eight cases in the next table.
        and vss.
      - ``junction_forward_mv`` printed by the capacity, supply and
        regulation benches, at most 300 mV.
-     - Run exists. Missed: 433 mV (capacity, fast), 430 mV (regulation, fast) and 315 mV (supply, typical), where precharge n-wells fall below the substrate at -1.0 V. The schematic has no well capacitance; with an estimate of it a pump block bench gave up to 566 mV at -0.5 V. Open on signoff/pending.
+     - Runs exist. Met on the extracted core with the well junctions in place: 198 mV (capacity, fast), 247 mV (regulation, slow), 243 mV (supply, typical) and 248 mV (clock stop, slow, -0.5 V). The first cut missed with 433, 430 and 315 mV; see R9 and R10 below.
    * - R2
      - A clock gate that passes only rising edges makes every burst two
        transfers and restarts up to 100 ns late, so the fast-corner ripple
@@ -74,7 +74,7 @@ The first review found the eight cases in the next table.
      - One-transfer bursts; each 1 uA segment at least three whole
        cycles; the mean fails below two.
      - Tcl known-answer test ``whole_one_cycle``; regulation rows.
-     - Runs exist. The known-answer test of the whole-cycle mean fails a record with one whole cycle. The 1 uA segments held 4 to 22 whole cycles, except the first segment at fast, which held 2 (listed on signoff/pending). All four segment means are in band at every corner.
+     - Runs exist. The known-answer test of the whole-cycle mean fails a record with one whole cycle. With the first window lengthened to 40 us (R12) the 1 uA windows hold at least 3 and 5 whole cycles, and all four segment means are in band at every corner.
    * - R7
      - A beta multiplier stuck at zero settles at once and passes a
        settling row.
@@ -116,7 +116,7 @@ A second reading of the plan raised the two cases in the next table.
      - The followers between well and pump node take their gates from two bias stacks between vss and VBB (nbias above VBB for the p-well followers, pbias below vss for the n-well followers), and the followers are wider. A project row holds junction_forward_mv at 300 mV.
      - ``junction_forward_mv`` from the capacity, supply and regulation
        benches.
-     - Held for the plan: 310 mV at slow, -0.5 V with fixed follower gates (pump block bench). With the fix the pump node rises at most 229 mV above its n-well at -0.5 V (supply bench, typical), but the n-well followers now pull their wells below the substrate (315 mV at -0.5 V, up to 433 mV at -1.0 V and fast), and with the well-capacitance estimate the block bench reaches 481 to 566 mV at -0.5 V. Still open, listed on signoff/pending.
+     - Held for the plan: 310 mV at slow, -0.5 V with fixed follower gates (pump block bench). The bias stacks that followed also failed (R9, R10). The followers now take their gates from boosted nodes in phase with their own pump node, and the junction rows are met (R1).
    * - S2
      - After a range change the synchroniser still holds the det sample
        taken before its clock stopped, so ready rises at once. Going from
@@ -200,7 +200,7 @@ datasheet, and are not yet built.
      - The window is 40 us (from 28 us); the run is 92 us.
      - Rows ``segment_cycles_0v5`` and ``segment_cycles_1v0``, at least
        three.
-     - See the README's results.
+     - 3 whole cycles in the first window, 5 in the last, at fast.
    * - R13
      - The planted start-up fault reran the whole-circuit start-up bench
        at three corners, 593 s of CI.
@@ -218,7 +218,8 @@ datasheet, and are not yet built.
        static rate.
      - ``idd_1v0_20ua_ua`` of the regulation bench; ``idd_ua`` of the
        capacity bench.
-     - See the README's results.
+     - 32.33 uA at -1.0 V and 20 uA, typical (62%); 33.5 uA at fast
+       (60%), against 30.1 and 40.4 uA in the first cut.
 
 4. Review of the changed pump core
 ==================================

@@ -21,16 +21,16 @@ The blocks are connected as shown below.
  bias --ibias--> comparator <--tap-- divider <-- vref (1.0 V), range
 ```
 
-| Block      | View              | Function                                                        |
-|------------|-------------------|-----------------------------------------------------------------|
-| pump_core  | cells/pump_core.sch, layout/pump_core.tcl | two-phase pump, 4.0 pF MIMs, switched wells with boosted follower gates; drawn |
-| wells      | spice/wells.spice | the pump core's well junctions, beside the core               |
-| clkgen     | cells/clkgen.sch  | Schmitt input, det sampled at both clock edges, four phases and four follower clocks |
-| divider    | cells/divider.sch | res_high_po string from vref to vbb, LVT range switch           |
-| comparator | cells/comparator.sch | hysteretic comparator, PMOS input at 0 V                      |
-| bias       | cells/bias.sch    | beta multiplier with start-up, 0.25 uA                          |
-| detector   | spice/detector.spice | divider and comparator                                       |
-| tonwell    | spice/tonwell.spice | top level; estimated wire loads between blocks in spice/wires.spice |
+| Block      | View                                      | Function                                                                             |
+|------------|-------------------------------------------|--------------------------------------------------------------------------------------|
+| pump_core  | cells/pump_core.sch, layout/pump_core.tcl | two-phase pump, 4.0 pF MIMs, switched wells with boosted follower gates; drawn       |
+| wells      | spice/wells.spice                         | the pump core's well junctions, beside the core                                      |
+| clkgen     | cells/clkgen.sch                          | Schmitt input, det sampled at both clock edges, four phases and four follower clocks |
+| divider    | cells/divider.sch                         | res_high_po string from vref to vbb, LVT range switch                                |
+| comparator | cells/comparator.sch                      | hysteretic comparator, PMOS input at 0 V                                             |
+| bias       | cells/bias.sch                            | beta multiplier with start-up, 0.25 uA                                               |
+| detector   | spice/detector.spice                      | divider and comparator                                                               |
+| tonwell    | spice/tonwell.spice                       | top level; estimated wire loads between blocks in spice/wires.spice                  |
 
 The pump core is drawn by one Magic script. Its four wells are ports, and
 their junctions (p-well to deep n-well, substrate to n-well, substrate to
@@ -45,66 +45,82 @@ blocks are schematics with estimated wire loads.
 The top level `tonwell` has the ports in the next table. The control logic
 (rst_n, ready) is not built yet.
 
-| Port  | Direction | Range                        | Function                       |
-|-------|-----------|------------------------------|--------------------------------|
-| vdd   | supply    | 1.62 to 1.98 V               | core supply                    |
-| vss   | ground    | 0 V                          | ground, substrate              |
-| vbb   | output    | -0.5 V or -1.0 V             | p-well bias                    |
-| vref  | input     | 1.0 V, 1 kOhm source         | bench reference, at most 1.5 uA |
-| clk   | input     | vdd swing, 10 MHz            | bench clock                    |
-| range | input     | vdd swing, static            | 0 selects -0.5 V, 1 selects -1.0 V |
+| Port  | Direction | Range                | Function                           |
+|-------|-----------|----------------------|------------------------------------|
+| vdd   | supply    | 1.62 to 1.98 V       | core supply                        |
+| vss   | ground    | 0 V                  | ground, substrate                  |
+| vbb   | output    | -0.5 V or -1.0 V     | p-well bias                        |
+| vref  | input     | 1.0 V, 1 kOhm source | bench reference, at most 1.5 uA    |
+| clk   | input     | vdd swing, 10 MHz    | bench clock                        |
+| range | input     | vdd swing, static    | 0 selects -0.5 V, 1 selects -1.0 V |
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads, in the
-run `signoff run signoff/tonwell.toml` of 2026-12-20 on these sources, and
-gives the worst value over the corners that the row names (typical tt 1.80 V
-25 C, slow ss 1.62 V 0 C, fast ff 1.98 V 70 C). Every bench runs at ngspice
-reltol 1e-4. No block is drawn yet.
+The figures below come from the run `signoff run signoff/tonwell.toml` of
+`.ci/run` on 2026-12-20, on a clean clone of these sources, unless a row
+names another run. Each gives the worst value over the corners that the
+row names (typical tt 1.80 V 25 C, slow ss 1.62 V 0 C, fast ff 1.98 V
+70 C). The pump core is simulated from its extracted layout (capacitance
+only) with its well junctions beside it; the other blocks are schematics
+with estimated wire loads. The level-mismatch and sigma rows come from the
+detector bench, which holds no pump core. Every bench runs at ngspice
+reltol 1e-4.
 
 The specification's rows stand as follows.
 
-| Row                            | Limit             | Worst      | Where             | Status    |
-|--------------------------------|-------------------|------------|-------------------|-----------|
-| regulation, segments in band   | at least 4        | 4          | every corner      | met       |
-| level, -0.5 V range            | -0.55 to -0.45 V  | -0.5123 V  | fast              | met       |
-| level, -1.0 V range            | -1.06 to -0.94 V  | -0.9939 V  | slow              | met       |
-| level with mismatch, -0.5 V    | at most 50 mV     | 43.9 mV    | goal              | met       |
-| level with mismatch, -1.0 V    | at most 60 mV     | 49.1 mV    | goal              | met       |
-| trip sigma, -0.5 V             | at most 16.7 mV   | 10.5 mV    | slow, 30 samples  | met       |
-| trip sigma, -1.0 V             | at most 20 mV     | 14.3 mV    | slow, 30 samples  | met       |
-| pump capacity at -1.0 V        | at least 25 uA    | 41.25 uA   | slow, 70 C        | met       |
-| supply current                 | at most 9 uA      | 4.15 uA    | typical           | met       |
-| supply current, stretch        | at most 5 uA      | 4.15 uA    | typical           | met       |
-| VBB start-up                   | at most 30 us     | 13.2 us    | slow              | met       |
-| bias start-up                  | at most 30 us     | 6.1 us     | fast              | met       |
-| ripple, -1.0 V, 20 uA          | at most 80 mV     | 68.9 mV    | fast              | met       |
-| level at 1.2 V, 5 uA           | -0.55 to -0.45 V  | -0.4933 V  | typical           | met       |
-| level at 1.0 V, 1 uA, stretch  | -0.55 to -0.45 V  | -0.4942 V  | typical           | met       |
-| model agreement                | at most 20 mV     |            |                   | not built |
-| control logic rows             |                   |            |                   | not built |
+| Row                           | Limit            | Worst     | Where            | Status                |
+|-------------------------------|------------------|-----------|------------------|-----------------------|
+| regulation, segments in band  | at least 4       | 4         | every corner     | met                   |
+| level, -0.5 V range           | -0.55 to -0.45 V | -0.5128 V | fast, 1 uA       | met                   |
+| level, -1.0 V range           | -1.06 to -0.94 V | -1.0081 V | fast, 1 uA       | met                   |
+| level with mismatch, -0.5 V   | at most 50 mV    | 44.4 mV   | goal             | met                   |
+| level with mismatch, -1.0 V   | at most 60 mV    | 51.1 mV   | goal             | met                   |
+| trip sigma, -0.5 V            | at most 16.7 mV  | 10.5 mV   | slow, 30 samples | met                   |
+| trip sigma, -1.0 V            | at most 20 mV    | 14.3 mV   | slow, 30 samples | met                   |
+| pump capacity at -1.0 V       | at least 25 uA   | 41.44 uA  | slow, 70 C       | met                   |
+| supply current                | at most 9 uA     | 4.261 uA  | typical          | met                   |
+| supply current, stretch       | at most 5 uA     | 4.261 uA  | typical          | met                   |
+| VBB start-up                  | at most 30 us    | 12.71 us  | slow             | met                   |
+| bias start-up                 | at most 30 us    | 6.07 us   | fast             | met                   |
+| ripple, -1.0 V, 20 uA         | at most 80 mV    | 56.2 mV   | fast             | met                   |
+| level at 1.2 V, 5 uA          | -0.55 to -0.45 V | -0.4953 V | typical          | met                   |
+| level at 1.0 V, 1 uA, stretch | -0.55 to -0.45 V | none      | typical          | missed, the run stops |
+| model agreement               | at most 20 mV    |           |                  | not built             |
+| control logic rows            |                  |           |                  | not built             |
 
-The rows that the plan's review added hold as follows.
+The project's own rows hold as follows.
 
-| Row                                | Limit           | Worst     | Where         | Status  |
-|------------------------------------|-----------------|-----------|---------------|---------|
-| junction forward bias, capacity    | at most 300 mV  | 433 mV    | fast          | missed  |
-| junction forward bias, regulation  | at most 300 mV  | 430 mV    | fast          | missed  |
-| junction forward bias, supply      | at most 300 mV  | 315 mV    | typical       | missed  |
-| range switch resistance            | at most 3 kOhm  | 1150 Ohm  | slow          | met     |
-| divider current at -1.0 V          | at most 1.5 uA  | 1.448 uA  | slow          | met     |
-| comparator delay, 0.05 mV/ns ramp  | at most 50 ns   | 100.0 ns  | slow          | missed  |
-| half cycles per one-edge burst     | exactly 1       | 1         | every corner  | met     |
-| restart after det rises            | at most 50 ns   | 55.4 ns   | slow          | missed  |
+| Row                               | Limit          | Worst    | Where        | Status |
+|-----------------------------------|----------------|----------|--------------|--------|
+| junction forward bias, capacity   | at most 300 mV | 198 mV   | fast         | met    |
+| junction forward bias, regulation | at most 300 mV | 247 mV   | slow         | met    |
+| junction forward bias, supply     | at most 300 mV | 243 mV   | typical      | met    |
+| junction forward bias, clock stop | at most 300 mV | 248 mV   | slow, -0.5 V | met    |
+| well model charge balance         | at most 25 nA  | 6.6 nA   | slow         | met    |
+| whole cycles, first 1 uA window   | at least 3     | 3        | fast         | met    |
+| whole cycles, last 1 uA window    | at least 3     | 5        | fast         | met    |
+| range switch resistance           | at most 3 kOhm | 1150 Ohm | slow         | met    |
+| divider current at -1.0 V         | at most 1.5 uA | 1.448 uA | slow         | met    |
+| comparator delay, 0.05 mV/ns ramp | at most 50 ns  | 100.0 ns | slow         | missed |
+| half cycles per one-edge burst    | exactly 1      | 1        | every corner | met    |
+| restart after det rises           | at most 50 ns  | 55.7 ns  | slow         | missed |
+| bias cell start-up, alone         | at most 30 us  | 6.07 us  | fast         | met    |
 
-The pump junctions are the main open fault. At -1.0 V the precharge n-wells
-fall as much as 433 mV below the substrate, and the schematic carries no
-well junction capacitance. With an estimate of it (30 fF a precharge n-well,
-60 fF a transfer p-well) a block bench of the pump core gave up to 566 mV at
--0.5 V. The supply current and capacity figures therefore hold on the MOS
-models only, which leave out the parasitic bipolars. Every row that is
-missed or not built stands in signoff/pending with its reason, and the run
-ends SIGNOFF OPEN.
+The drawn pump core has its own configuration, signoff/pump_core.toml,
+which ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full
+rules, an LVS match of 32 devices and 15 ports, its area of 9,234 um2
+(95.7 by 96.5 um) against a budget of 10,500 um2, and a capacity of
+41.2 uA at ss (extracted, eight bench phases, VBB held at -1.0 V). The
+planted layout fault, the n-well strip between the two transfer p-wells
+left out, is caught by LVS.
+
+The regulation bench also prints the supply current at -1.0 V and 20 uA,
+averaged over whole ripple cycles: 32.33 uA at typical, 34.45 uA at slow
+and 33.50 uA at fast, a current efficiency of 58 to 62%. A deck of the
+first cut's review, averaging from 10 to 30 us, gave 30.1, 31.1 and
+40.4 uA there. Every row that is missed or not built stands in signoff/pending
+with its reason, and the run ends SIGNOFF OPEN. The block figures at the
+crossed corners are in doc/crossed_corners.rst.
 
 ## 3. Use
 
@@ -114,8 +130,9 @@ at -1.0 V and 20 uA:
 
     make sim
 
-It builds the netlists and the pump core's GDS, runs for about MAINJOB
-minutes on an otherwise idle machine, and ends with status 0 whenever the
+It builds the netlists and the pump core's GDS, runs for about 21 minutes
+with every core busy (the typical regulation run of CI; it was not timed
+alone), and ends with status 0 whenever the
 simulation ran. A row that the run misses is printed as a plain line
 (`main job misses row ...`); only a run that fails to simulate ends with an
 error.
@@ -132,10 +149,10 @@ run whose failures all stand in signoff/pending ends SIGNOFF OPEN.
 
 The following targets are run by hand and are not part of CI.
 
-| Target            | What it does                                                        |
-|-------------------|---------------------------------------------------------------------|
-| `make layout`     | draws the pump core in Magic, writes build/gds/pump_core.gds        |
-| `make layout-png` | renders doc/pump_core_layout.png from the GDS with KLayout's Python |
+| Target            | What it does                                                                        |
+|-------------------|-------------------------------------------------------------------------------------|
+| `make layout`     | draws the pump core in Magic, writes build/gds/pump_core.gds                        |
+| `make layout-png` | renders doc/pump_core_layout.png from the GDS with KLayout's Python                 |
 | `make crossed`    | runs each block's shortest bench at eight crossed corners (doc/crossed_corners.rst) |
 
 ## 4. Tools
@@ -149,14 +166,14 @@ packages where they are missing.
 
 ## 5. Files
 
-| Path     | Contents                                                    |
-|----------|-------------------------------------------------------------|
-| cells/   | xschem leaf schematics                                      |
+| Path     | Contents                                                                             |
+|----------|--------------------------------------------------------------------------------------|
+| cells/   | xschem leaf schematics                                                               |
 | spice/   | levels above the leaves, the pump core's well junctions and the estimated wire loads |
-| layout/  | the pump core's Magic script and the picture script         |
-| benches/ | ngspice decks, one a bench, and their Tcl post scripts      |
-| measure/ | Tcl measurement scripts                                     |
-| tests/   | known-answer tests (run.tcl), their cases and the planted faults |
-| signoff/ | sign-off configurations, the locked limits, the pending list |
-| crossed/ | the crossed-corner configuration, its make rules and summary |
-| doc/     | design review, design notes, crossed-corner results, layout picture |
+| layout/  | the pump core's Magic script and the picture script                                  |
+| benches/ | ngspice decks, one a bench, and their Tcl post scripts                               |
+| measure/ | Tcl measurement scripts                                                              |
+| tests/   | known-answer tests (run.tcl), their cases and the planted faults                     |
+| signoff/ | sign-off configurations, the locked limits, the pending list                         |
+| crossed/ | the crossed-corner configuration, its make rules and summary                         |
+| doc/     | design review, design notes, crossed-corner results, layout picture                  |
