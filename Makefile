@@ -49,6 +49,32 @@ layout-png: build/gds/pump_core.gds
 	$(PYTHON_EXE) layout/plot.py
 
 # ---------------------------------------------------------------------------
+# Control logic
+# ---------------------------------------------------------------------------
+# The stock ORFS flow places and routes ctrl in build/flow/ and writes its
+# transistor netlist, build/netlist/ctrl.spice. build/cosim/ctrl.vvp is the
+# Icarus image that ngspice's d_cosim loads.
+
+KIT_VERILOG  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_SOURCES := rtl/ctrl.sv flow/config.mk flow/ctrl.sdc flow/pdn.tcl \
+                flow/padding.tcl flow/report.tcl flow/spice.tcl flow/run.sh
+
+.PHONY: flow cosim
+
+flow: build/netlist/ctrl.spice
+
+build/netlist/ctrl.spice: $(FLOW_SOURCES)
+	sh flow/run.sh
+
+cosim: build/cosim/ctrl.vvp
+
+build/cosim/ctrl.vvp: benches/ctrl_cosim.sv rtl/ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl_cosim -o $@ \
+	    benches/ctrl_cosim.sv rtl/ctrl.sv \
+	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -57,10 +83,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 tcltest:
 	tclsh tests/run.tcl
 
-signoff: netlist layout
-	@status=0; \
+# The configurations run side by side, because the drawn core's checks take
+# a few minutes beside the whole-circuit runs; each log is printed once
+# both have ended.
+signoff: netlist layout flow cosim
+	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
@@ -85,4 +119,87 @@ sim: netlist layout
 	 grep "^row .*, missed" build/sim.log \
 	     | sed 's/^row \([^,]*\), missed[^:]*: /main job misses row \1: /'; \
 	 true
+
+# ---------------------------------------------------------------------------
+# Model
+# ---------------------------------------------------------------------------
+# Records too long for CI come from the real-number model with the typical
+# parameters of model/tonwell_typical.svh. Each writes its figures to
+# doc/records/model_NAME.txt and its waveform to build/model_records/.
+# model-params renews the typical parameters from a typical run of the
+# model bench; signoff sim also ends with status 1 for a missed row, so the
+# generator decides.
+
+MODEL_RECORDS := startup clockloss loadsteps
+MODEL_SOURCES := model/tonwell_vbb.sv model/tonwell_typical.svh \
+                 benches/model_tb.sv benches/model.tcl
+
+.PHONY: $(MODEL_RECORDS:%=model-%) model-params
+
+$(MODEL_RECORDS:%=model-%): model-%: $(MODEL_SOURCES)
+	tclsh benches/model.tcl record $*
+
+model-params: netlist layout
+	-signoff sim signoff/tonwell.toml model --corner typical --out build/model_typical
+	tclsh benches/model.tcl params build/model_typical/spec/model/typical
+
+# ---------------------------------------------------------------------------
+# Plots
+# ---------------------------------------------------------------------------
+# The datasheet curves in doc/ come from their own runs in build/plots/,
+# two at a time whatever -j the caller gave, because each is one ngspice
+# run. The regulation run is the longest and starts first. The model bench
+# runs its whole-circuit deck beside its block decks, so it runs alone.
+
+PLOT_VHOLD := -0.2,-0.4,-0.6,-0.8,-1.0,-1.15,-1.3
+PLOT_LOADS := 1 2 5 10 20
+PLOT_RUNS  := regulation startup capacity_typical capacity_slow capacity_fast \
+              $(PLOT_LOADS:%=supply_%ua)
+PLOTS      := startup regulation capacity supply_load model
+
+plot_args_regulation       := records/records.toml regulation --corner typical
+plot_args_startup          := records/records.toml startup --corner slow
+plot_args_capacity_typical := records/records.toml capacity --corner typical --at vhold=$(PLOT_VHOLD)
+plot_args_capacity_slow    := records/records.toml capacity --corner slow --at vhold=$(PLOT_VHOLD)
+plot_args_capacity_fast    := records/records.toml capacity --corner fast --at vhold=$(PLOT_VHOLD)
+$(foreach load,$(PLOT_LOADS),\
+  $(eval plot_args_supply_$(load)ua := records/records.toml supply --corner typical --at iload=$(load)e-6))
+
+.PHONY: plots plot-runs
+
+plots: netlist layout flow cosim
+	rm -rf build/plots
+	@mkdir -p build/plots
+	@{ echo "commit $$(git log -1 --format=%h)"; \
+	   echo "changed $$(git status --porcelain --untracked-files=no -- cells spice benches layout rtl model \
+	                    | cut -c4- | tr '\n' ' ')"; \
+	 } > build/plots/source.txt
+	@$(MAKE) --no-print-directory -j2 plot-runs
+	@$(MAKE) --no-print-directory -j1 build/plots/model.log
+	tclsh plots/plots.tcl build/plots doc $(PLOTS)
+
+plot-runs: $(PLOT_RUNS:%=build/plots/%.log)
+
+# records/records.toml holds no rows, so signoff sim fails only for a run
+# that failed.
+build/plots/%.log:
+	@echo "plots: $*"
+	@signoff sim $(plot_args_$*) -j 1 --out build/plots/$* > $@.part 2>&1 \
+	    || { cat $@.part; echo "plots: the $* run failed"; exit 1; }
+	@mv $@.part $@
+
+# The model bench stands in signoff/tonwell.toml, where a missed row also
+# ends signoff sim with status 1, so the log and the records decide.
+build/plots/model.log:
+	@echo "plots: model"
+	@signoff sim signoff/tonwell.toml model --corner typical -j 1 \
+	     --out build/plots/model > $@.part 2>&1; \
+	 run=build/plots/model/spec/model/typical; \
+	 if grep -q "not measured\|gave no value\|ngspice\|SIGNOFF ERROR" $@.part \
+	    || ! grep -q "^model typical:" $@.part \
+	    || [ ! -s $$run/model_vbb.txt ] || [ ! -s $$run/spice_vbb.txt ]; then \
+	     cat $@.part; echo "plots: the model run failed"; exit 1; \
+	 fi
+	@mv $@.part $@
+
 include crossed/crossed.mk

@@ -5,6 +5,7 @@
 .option num_threads=1
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/wells.spice
+.param vhold=-1.0
 
 * ---------------------------------------------------------------------------
 * Supply and inputs
@@ -22,7 +23,7 @@ xpump   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd 0
 +       pwell_a pwell_b nwell_a nwell_b                pump_core
 xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
 xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
-vwell   vbb    0      -1.0
+vwell   vbb    0      {vhold}
 
 .save v(vdd) i(vwell) i(vdd) v(vbb)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)

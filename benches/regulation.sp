@@ -4,6 +4,8 @@
 * ---------------------------------------------------------------------------
 .option num_threads=1
 .include $ROOT/spice/tonwell.spice
+.include $ROOT/spice/tonwell_cosim.spice
+.model ctrl_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ctrl.vvp"]
 
 * ---------------------------------------------------------------------------
 * Supply and inputs
@@ -15,6 +17,9 @@ vclksrc clks   0      pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk    clks   clk    1k
 vrange  ranges 0      pwl(0 0 52u 0 52.001u {vdd})
 rrange  ranges range  1k
+vrstsrc rsts   0      pwl(0 0 1u 0 1.001u {vdd})
+rrst    rsts   rstn   1k
+cready  ready  0      10f
 
 * ---------------------------------------------------------------------------
 * Well load
@@ -36,13 +41,13 @@ vseg    seg    0      pwl(0 0 4u 0 4.001u 1 44u 1 44.001u 0 46u 0 46.001u 2
 +                         68u 0 68.001u 4 92u 4)
 rseg    seg    0      1meg
 
-xtop    vdd 0 vbb vref clk range tonwell
+xtop    vdd 0 vbb vref clk range rstn ready tonwell_cosim
 
 .ic v(vbb) = -0.5
-.save v(vbb) v(vdd) i(vdd) v(seg) v(xtop.det)
-+ v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
-+ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
+.save v(vbb) v(vdd) i(vdd) v(seg) v(xtop.det) v(ready)
++ v(xtop.xanalog.xpump.pump_a) v(xtop.xanalog.xpump.pump_b) v(xtop.xanalog.xpump.gate_a) v(xtop.xanalog.xpump.gate_b)
++ v(xtop.xanalog.xpump.fol_a) v(xtop.xanalog.xpump.fol_b) v(xtop.xanalog.xpump.wg_a) v(xtop.xanalog.xpump.wg_b)
++ v(xtop.xanalog.pwell_a) v(xtop.xanalog.pwell_b) v(xtop.xanalog.nwell_a) v(xtop.xanalog.nwell_b)
 .tran 1n 92u 0 5n
 
 .control
@@ -51,9 +56,9 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata regulation.txt v(vbb) v(vdd) i(vdd) v(seg) v(xtop.det)
-+ v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
-+ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
+wrdata regulation.txt v(vbb) v(vdd) i(vdd) v(seg) v(xtop.det) v(ready)
++ v(xtop.xanalog.xpump.pump_a) v(xtop.xanalog.xpump.pump_b) v(xtop.xanalog.xpump.gate_a) v(xtop.xanalog.xpump.gate_b)
++ v(xtop.xanalog.xpump.fol_a) v(xtop.xanalog.xpump.fol_b) v(xtop.xanalog.xpump.wg_a) v(xtop.xanalog.xpump.wg_b)
++ v(xtop.xanalog.pwell_a) v(xtop.xanalog.pwell_b) v(xtop.xanalog.nwell_a) v(xtop.xanalog.nwell_b)
 .endc
 .end

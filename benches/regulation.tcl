@@ -52,7 +52,30 @@ figure idd_1v0_20ua_ua %.2f {
     set current [wave::column $record i(vdd)]
     expr {-1e6 * [dict get [cycles::whole_mean $times $current $det $half $from $to] mean]}
 }
+
+# ---------------------------------------------------------------------------
+# Ready around reset and the range change
+# ---------------------------------------------------------------------------
+# Reset ends at 1 us and the range changes at 52 us. ready must rise after
+# reset, fall within a few clocks of the change, and rise again only once
+# the divider has settled.
+
+set ready  [wave::column $record v(ready)]
+set change 52e-6
+figure ready_us %.2f {
+    expr {1e6 * [cycles::first_after $times $ready $half rise 0]}
+}
+figure ready_before_change %.0f {
+    expr {[cycles::at $times $ready [expr {$change - 0.1e-6}]] > $half}
+}
+figure ready_clear_ns %.0f {
+    expr {1e9 * ([cycles::first_after $times $ready $half fall $change] - $change)}
+}
+figure ready_after_change_us %.2f {
+    expr {1e6 * ([cycles::first_after $times $ready $half rise $change] - $change)}
+}
+
 figure junction_forward_mv %.0f {
     set from [first_burst_done $times $det $half]
-    dict get [junction::worst $record [pump_junctions xtop.xpump xtop.] $from [lindex $times end]] mv
+    dict get [junction::worst $record [pump_junctions xtop.xanalog.xpump xtop.xanalog.] $from [lindex $times end]] mv
 }

@@ -23,7 +23,10 @@ rrange   vdd    range  1k
 cwell    vbb    0      200p
 bload    0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 
-xtop     vdd 0 vbb vref clk range tonwell
+* The control logic is left out: ngspice's d_cosim cannot restart Icarus
+* after the reset between the two runs, and its transistor netlist makes
+* the run five times longer. ready is not in the start-up path.
+xtop     vdd 0 vbb vref clk range det tonwell_analog
 
 .save v(vbb) v(vdd) @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
 

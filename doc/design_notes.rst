@@ -286,3 +286,32 @@ Longer whole-circuit runs
    raised, the regulation runs took 18 to 22 min, the start-up runs 16 to
    17 min and the whole of CI about 31 min on 8 cores, against 14 min for
    the first cut. The cause of the slowdown is not yet found.
+
+5. Control logic
+================
+
+Settling wait too short at fast
+   The control logic first ignored det for 100 clocks (10 us), four times
+   the 2.3 us divider time constant of the first cut's review. The model
+   bench measured the time constant after a change to the -0.5 V range at
+   1.9 us (slow), 2.6 us (typical) and 3.6 us (fast), so 10 us is only 2.8
+   time constants at fast. The wait is now 150 clocks (15 us), four time
+   constants at the slowest corner. A change to the -1.0 V range settles at
+   once, because the two lower segments are equal in resistance and
+   capacitance.
+
+Logic as transistors in the whole circuit
+   The routed netlist (74 cells, 923 MOS) in the whole circuit made 4 us of
+   the supply deck take 247 s at typical against 49 s without it, and 303 s
+   with the logic held in reset. The time goes into evaluating the cells at
+   every step that the pump sets, not into their switching, so a 42 us
+   supply run would take about 45 min with every core busy and the three
+   start-up runs over an hour each. The whole-circuit benches run the logic
+   in Icarus through d_cosim, and the ctrl bench runs the transistor netlist
+   alone from power-up to standby.
+
+Probe of det
+   det is a net of the top level, between tonwell_analog and the control
+   logic, so its probe is xtop.det. A first regulation run with the logic
+   in d_cosim probed xtop.xanalog.det and lost its 25 min record at the
+   final write.

@@ -66,7 +66,15 @@ The first review found the eight cases in the next table.
      - ready on the first synchronised det low, held; the block's clock
        stopped once ready.
      - logic bench with a 20 uA case; supply row with the logic.
-     - Not built yet: the control logic is on signoff/pending.
+     - The logic bench (Icarus, around the model) has start-up and range
+       changes at 1 and 20 uA and no failures. Once ready, the block's
+       clock shows no edge. The routed netlist alone draws 70.6 nA (typical) to
+       113.8 nA (fast) with
+       its clock stopped and 5.0 uA while clocked (ctrl bench). The
+       whole-circuit benches run the logic in Icarus through d_cosim,
+       because the transistor netlist makes them five times slower, so the
+       supply row leaves out its standby current; that item stands on
+       signoff/pending.
    * - R6
      - At -0.5 V and 1 uA a ripple cycle lasts 6 to 8 us, so a short
        segment holds less than one whole cycle and its mean is biased.
@@ -127,17 +135,19 @@ A second reading of the plan raised the two cases in the next table.
        while the synchroniser and detector settle, and ready then needs a
        det high followed by a det low.
      - logic bench cases for both range changes.
-     - Not built yet: the rule is in the control logic's description and
-       the case is on signoff/pending.
+     - det is ignored for 150 clocks (15 us, R15). The logic bench has both
+       range changes at 1 and 20 uA with the clock stopped, and the
+       regulation bench prints ready around its range change (rows
+       ``ready_before_range_change`` and ``ready_after_range_change``).
+       The planted fault that drops the det-high step is caught by the
+       logic bench.
 
 3. Review of the first cut
 ==========================
 
 The first cut was reviewed by reading its netlists and its regulation
 waveforms at typical and fast, and by decks of the pump core and of the
-whole circuit. The findings on the pump core and the benches are given in
-the next table. R15 to R17 belong to the control logic, the model and the
-datasheet, and are not yet built.
+whole circuit. The findings are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +230,49 @@ datasheet, and are not yet built.
        capacity bench.
      - 32.33 uA at -1.0 V and 20 uA, typical (62%); 33.5 uA at fast
        (60%), against 30.1 and 40.4 uA in the first cut.
+   * - R15
+     - After a range change the divider's compensation capacitors hold
+       the old ratio for a time constant of about 2.3 us, so det read a
+       few clocks after the change comes from a tap that is still moving.
+     - medium
+     - The control logic ignores det for 150 clocks (15 us) after reset or
+       a range change. The model bench measured the time constant after a
+       change to the -0.5 V range at 1.9 us (slow) to 3.6 us (fast), so
+       the wait is four time constants at the slowest corner. A change to
+       the -1.0 V range settles at once.
+     - The logic bench, whose model carries the divider's measured
+       settling (row ``logic_bench``); the regulation bench's ready
+       figures (row ``ready_after_range_change``).
+     - No failures in the logic bench. ready rises 16.2 us after the
+       regulation bench's range change.
+   * - R16
+     - The pump's output curve is concave, not the ideal line: at 1.5 V,
+       typical, 67.6 uA at -0.2 V and 8.6 uA at -1.3 V on the first cut.
+     - medium
+     - The model interpolates the pump current measured at six held VBB
+       levels from -0.2 to -1.3 V at its own corner, and the datasheet
+       shows the curve at three corners. The transfer was not lengthened.
+     - The model bench (row ``model_agreement``); the capacity curve of
+       the datasheet.
+     - The model's mean level agrees with the transistors within 2.9 mV
+       (typical), 2.4 mV (slow) and 0.2 mV (fast) at -1.0 V and 20 uA.
+   * - R17
+     - With the bench clock stopped, the divider current flows into VBB
+       once the leakage falls away near ground, and VBB rises above it.
+     - medium
+     - None in this release. The datasheet states the behaviour with its
+       figures. A clamp from VBB to ground is an NMOS with its source at
+       VBB, which stays off only with its gate at or below VBB, so it needs
+       a gate driver that swings down to VBB from a negative level shifter
+       in the deep n-well, and a detector of the missing clock that runs
+       without the clock. A divider that sleeps needs the same detector.
+       Both are new blocks with their own review, and the specification's
+       rows hold only with the clock running.
+     - The clock-absent record (records/records.toml, bench clockabsent).
+     - From -1.0 V with a 1 uA leakage, VBB crosses ground 114 us after
+       the clock stops and stands at +0.68 V after 500 us (typical,
+       transistors with the control logic); with no leakage it crosses
+       at 246 us.
 
 4. Review of the changed pump core
 ==================================

@@ -24,6 +24,16 @@ proc cycles::crossings {times values level direction} {
     return $found
 }
 
+# First crossing after time after, rising or falling; an error if none
+proc cycles::first_after {times values level direction after} {
+    foreach t [cycles::crossings $times $values $level $direction] {
+        if {$t > $after} {
+            return $t
+        }
+    }
+    error "no $direction crossing of $level after $after"
+}
+
 # Value at time t, linear between samples
 proc cycles::at {times values t} {
     set t0 [lindex $times 0]

@@ -15,6 +15,9 @@ check cross_rise_first {lindex [cycles::crossings $times $sine 0.0 rise] 0} 1e-6
 check cross_fall_first {lindex [cycles::crossings $times $sine 0.0 fall] 0} 0.5e-6 1e-10
 check cross_level {lindex [cycles::crossings $times $sine 0.5 rise] 0} [expr {1e-6 / 12}] 1e-10
 check_error cross_direction {cycles::crossings $times $sine 0.0 up} "*rise or fall*"
+check first_after_rise {cycles::first_after $times $sine 0.0 rise 1.5e-6} 2e-6 1e-10
+check first_after_fall {cycles::first_after $times $sine 0.0 fall 0.2e-6} 0.5e-6 1e-10
+check_error first_after_none {cycles::first_after $times $sine 0.0 rise 1e-3} "*no rise crossing*"
 
 # Ramp, mean over part of it
 set ramp {}
