@@ -29,12 +29,16 @@ cready  ready  0      10f
 
 xctrl   clk det range ready rstn vdd 0 ctrl
 
-.save v(vdd) i(vdd) v(ready) v(rstn)
+.save v(vdd) i(vdd) v(ready) v(rstn) v(clk) v(det) v(xctrl.gated_clk)
 .tran 1n 22u 0 5n
 
 .control
 set num_threads=1
 run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata ctrl.txt v(vdd) i(vdd) v(ready) v(rstn) v(clk) v(det) v(xctrl.gated_clk)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran ready_reset_max max v(ready) from=2u to=3u
 meas tran ready_rise when v(ready)=half rise=1

@@ -315,3 +315,13 @@ Probe of det
    logic, so its probe is xtop.det. A first regulation run with the logic
    in d_cosim probed xtop.xanalog.det and lost its 25 min record at the
    final write.
+
+Standby current of the logic read 630 nA at slow
+   The ctrl bench read 630 nA at slow against 71 nA at typical and 114 nA
+   at fast. Once the clock had stopped, the supply current alternated
+   between about +0.1 and -1.3 uA from one time step to the next, the
+   ringing of trapezoidal integration at reltol 1e-3, and its average came
+   out high. With gear integration the counter no longer reached its end
+   and ready never rose by 22 us, and at reltol 1e-4 the run had not ended
+   after 28 min, so the bench keeps trapezoidal steps at 1e-3 and the slow
+   figure stands on signoff/pending.

@@ -295,7 +295,7 @@ proc plot_regulation {} {
     }
     foreach {text x y align} {
         "range -0.5 V, load 1 uA" 1.5  -0.62 left
-        "load 20 uA"              43.2 -0.62 right
+        "load 20 uA"              43.2 -0.70 right
         "range -1.0 V"            54   -0.75 left
         "load 1 uA"               64.8 -0.88 left
     } {
@@ -366,7 +366,7 @@ proc plot_supply_load {} {
         xlabel   "Load current (uA)" ylabel "Supply current (uA)" scale load \
         options  "xlimit 0 [lindex $load end] ylimit 0 [axis_top $current 10]" \
         series   [list idd $load $current] \
-        settings "unset key\nset label 'limit 9 uA at 1 uA' at 1, 9 point pt 7 offset 1, 0"
+        settings "unset key\nset label 'limit 9 uA at 1 uA' at 1, 9 point pt 7 offset 0.5, 2"
 }
 
 proc plot_model {} {
