@@ -108,7 +108,7 @@ test: tcltest signoff
 # signoff sim exits 1 for a missed row as well as for a failed run. The main
 # job fails only when the run itself failed (a figure not measured or an
 # ngspice error), and prints a plain line for each row that it misses.
-sim: netlist layout
+sim: netlist layout flow cosim
 	@mkdir -p build
 	@signoff sim signoff/tonwell.toml regulation --corner typical \
 	     --out build/sim | tee build/sim.log; \
@@ -201,5 +201,17 @@ build/plots/model.log:
 	     cat $@.part; echo "plots: the model run failed"; exit 1; \
 	 fi
 	@mv $@.part $@
+
+# ---------------------------------------------------------------------------
+# Clock-absent record
+# ---------------------------------------------------------------------------
+# The whole circuit, control logic as kit cells, with the bench clock held
+# low from -1.0 V, with no leakage and with 1 uA; a few minutes a run.
+
+.PHONY: clock-absent
+
+clock-absent: netlist layout flow
+	signoff sim records/records.toml clockabsent --corner typical \
+	    --at iload=0,1 -j 1 --out build/records/clockabsent
 
 include crossed/crossed.mk

@@ -325,3 +325,10 @@ Standby current of the logic read 630 nA at slow
    and ready never rose by 22 us, and at reltol 1e-4 the run had not ended
    after 28 min, so the bench keeps trapezoidal steps at 1e-3 and the slow
    figure stands on signoff/pending.
+
+CI time over the aim
+   With the ctrl, model and noise benches added, the CI run of this release
+   took 2458 s on 8 cores against an aim of 30 min. The regulation runs
+   took 31 to 38 min and the start-up runs 16 to 19 min, with a release run
+   of the previous commit beside them for their first 20 min. The three
+   ctrl runs (8 to 12 min) start only once the long runs are under way.

@@ -68,9 +68,10 @@ The first review found the eight cases in the next table.
      - logic bench with a 20 uA case; supply row with the logic.
      - The logic bench (Icarus, around the model) has start-up and range
        changes at 1 and 20 uA and no failures. Once ready, the block's
-       clock shows no edge. The routed netlist alone draws 70.6 nA (typical) to
-       113.8 nA (fast) with
-       its clock stopped and 5.0 uA while clocked (ctrl bench). The
+       clock shows no edge. The routed netlist alone draws 70.6 nA
+       (typical) and 113.8 nA (fast) with its clock stopped, and 5.0 uA
+       while clocked (ctrl bench); its slow figure (630 nA) is most likely
+       integration ringing and stands on signoff/pending. The
        whole-circuit benches run the logic in Icarus through d_cosim,
        because the transistor netlist makes them five times slower, so the
        supply row leaves out its standby current; that item stands on
@@ -243,8 +244,8 @@ whole circuit. The findings are given in the next table.
      - The logic bench, whose model carries the divider's measured
        settling (row ``logic_bench``); the regulation bench's ready
        figures (row ``ready_after_range_change``).
-     - No failures in the logic bench. ready rises 16.2 us after the
-       regulation bench's range change.
+     - No failures in the logic bench. ready rises 15.6 to 17.2 us after
+       the regulation bench's range change (fast to slow).
    * - R16
      - The pump's output curve is concave, not the ideal line: at 1.5 V,
        typical, 67.6 uA at -0.2 V and 8.6 uA at -1.3 V on the first cut.
@@ -255,7 +256,7 @@ whole circuit. The findings are given in the next table.
      - The model bench (row ``model_agreement``); the capacity curve of
        the datasheet.
      - The model's mean level agrees with the transistors within 2.9 mV
-       (typical), 2.4 mV (slow) and 0.2 mV (fast) at -1.0 V and 20 uA.
+       (typical), 2.3 mV (slow) and 1.0 mV (fast) at -1.0 V and 20 uA.
    * - R17
      - With the bench clock stopped, the divider current flows into VBB
        once the leakage falls away near ground, and VBB rises above it.
@@ -272,7 +273,7 @@ whole circuit. The findings are given in the next table.
      - From -1.0 V with a 1 uA leakage, VBB crosses ground 114 us after
        the clock stops and stands at +0.68 V after 500 us (typical,
        transistors with the control logic); with no leakage it crosses
-       at 246 us.
+       at 237 us.
 
 4. Review of the changed pump core
 ==================================

@@ -78,6 +78,12 @@ proc provenance {out folder} {
     }
     set logic "no control logic"
     set cells [file join $folder cells.spice]
+    set whole [file join $folder whole.sp]
+    if {[file exists $whole]} {
+        set channel [open $whole r]
+        append text [read $channel]
+        close $channel
+    }
     if {[regexp {d_cosim} $text]} {
         set logic "control logic in Icarus"
     } elseif {[file exists $cells]} {

@@ -19,6 +19,8 @@ The blocks are connected as shown below.
                     ^ det                                 |
                     |                                     v
  bias --ibias--> comparator <--tap-- divider <-- vref (1.0 V), range
+                    |
+                    +--det--> ctrl --> ready    (rst_n, range)
 ```
 
 | Block      | View                                      | Function                                                                             |
@@ -29,9 +31,10 @@ The blocks are connected as shown below.
 | divider    | cells/divider.sch                         | res_high_po string from vref to vbb, LVT range switch                                |
 | comparator | cells/comparator.sch                      | hysteretic comparator, PMOS input at 0 V                                             |
 | bias       | cells/bias.sch                            | beta multiplier with start-up, 0.25 uA                                               |
-| detector   | spice/detector.spice                      | divider and comparator                                                               |
-| tonwell    | spice/tonwell.spice                       | top level; estimated wire loads between blocks in spice/wires.spice                  |
 | ctrl       | rtl/ctrl.sv, flow/                        | control logic, ready flag and own clock gate; routed on sky130_fd_sc_hd              |
+| detector   | spice/detector.spice                      | divider and comparator                                                               |
+| tonwell    | spice/tonwell.spice                       | top level (tonwell_analog and ctrl); estimated wire loads in spice/wires.spice       |
+| model      | model/tonwell_vbb.sv                      | real-number model of VBB, parameters from block benches                              |
 
 The pump core is drawn by one Magic script. Its four wells are ports, and
 their junctions (p-well to deep n-well, substrate to n-well, substrate to
@@ -41,113 +44,112 @@ its gate from a boosted node driven in phase with its own pump node by one
 of the clock generator's follower clocks (clk5 to clk8), so no follower
 conducts while its pump node sits on the far side of its well's rail.
 Every bench simulates the extracted core (capacitance only); the other
-blocks are schematics with estimated wire loads.
+analog blocks are schematics with estimated wire loads.
 
-The top level `tonwell` has the ports in the next table. The control logic
-(rst_n, ready) is built and routed as its own block, `ctrl`, and is not yet
-part of `tonwell`.
+The control logic synchronises det in two flip-flops. After reset or a
+change of range it ignores det for 150 clocks (15 us, four time constants
+of the divider's settling at the slowest corner), then raises `ready` on a
+det high followed by a det low, and holds it. Once ready is set, the kit's
+clock-gate cell stops the block's clock; the range pin reaches the gate
+directly, so a change restarts it. spice/tonwell.spice holds the analog
+blocks as `tonwell_analog` and the product top level `tonwell` with the
+control logic's routed netlist (78 kit cells). The whole-circuit benches
+instantiate `tonwell_cosim` (spice/tonwell_cosim.spice) instead, which runs
+the same logic in Icarus through ngspice's d_cosim, because the transistor
+netlist makes a whole-circuit run about five times slower. The start-up
+bench runs without the logic, since d_cosim cannot restart Icarus between
+its two runs.
 
-| Port  | Direction | Range                | Function                           |
-|-------|-----------|----------------------|------------------------------------|
-| vdd   | supply    | 1.62 to 1.98 V       | core supply                        |
-| vss   | ground    | 0 V                  | ground, substrate                  |
-| vbb   | output    | -0.5 V or -1.0 V     | p-well bias                        |
-| vref  | input     | 1.0 V, 1 kOhm source | bench reference, at most 1.5 uA    |
-| clk   | input     | vdd swing, 10 MHz    | bench clock                        |
-| range | input     | vdd swing, static    | 0 selects -0.5 V, 1 selects -1.0 V |
+The top level `tonwell` has the ports in the next table.
 
-The control logic synchronises det in two flip-flops and raises `ready` once
-the divider has settled and det has been seen high and then low. After reset
-or a change of range it ignores det for 100 clock cycles (10 us, a little
-over four of the divider's 2.3 us time constants). Once ready is set, a kit
-clock-gate cell (sky130_fd_sc_hd__dlclkp_1) stops the block's own clock. The
-raw range pin reaches the gate, so a range change restarts the clock and
-clears ready, as does rst_n (asynchronous, active low). ready is not in the
-regulation path. The block has the ports in the next table.
-
-| Port  | Direction | Function                                           |
-|-------|-----------|----------------------------------------------------|
-| clk   | input     | bench clock, 10 MHz                                |
-| rst_n | input     | reset, asynchronous, active low                    |
-| range | input     | range pin, watched with the clock stopped          |
-| det   | input     | detector output, high while VBB is above its level |
-| ready | output    | VBB has reached the selected level                 |
-| vdd   | supply    | core supply                                        |
-| vss   | ground    | ground                                             |
+| Port  | Direction | Range                | Function                                                |
+|-------|-----------|----------------------|---------------------------------------------------------|
+| vdd   | supply    | 1.62 to 1.98 V       | core supply                                             |
+| vss   | ground    | 0 V                  | ground, substrate                                       |
+| vbb   | output    | -0.5 V or -1.0 V     | p-well bias                                             |
+| vref  | input     | 1.0 V, 1 kOhm source | bench reference, at most 1.5 uA                         |
+| clk   | input     | vdd swing, 10 MHz    | bench clock                                             |
+| range | input     | vdd swing, static    | 0 selects -0.5 V, 1 selects -1.0 V                      |
+| rst_n | input     | vdd swing            | control logic reset, active low                         |
+| ready | output    | vdd swing            | VBB at the selected level since reset or a range change |
 
 ## 2. Results
 
-The figures below come from the run `signoff run signoff/tonwell.toml` of
-`.ci/run` on 2026-12-20, on a clean clone of these sources, unless a row
-names another run. Each gives the worst value over the corners that the
-row names (typical tt 1.80 V 25 C, slow ss 1.62 V 0 C, fast ff 1.98 V
-70 C). The pump core is simulated from its extracted layout (capacitance
-only) with its well junctions beside it; the other blocks are schematics
-with estimated wire loads. The level-mismatch and sigma rows come from the
-detector bench, which holds no pump core. Every bench runs at ngspice
-reltol 1e-4.
+The figures below come from `signoff run signoff/tonwell.toml` of `.ci/run`
+on a clean clone of these sources on 2026-12-20 (2458 s on 8 cores). Each
+gives the worst value over the corners that the row names (typical tt
+1.80 V 25 C, slow ss 1.62 V 0 C, fast ff 1.98 V 70 C). The source column
+says where a figure comes from: the whole circuit or a bench holding the
+pump core simulated from its extracted layout (extracted core), a block
+bench of schematics without the pump core (schematic), the real-number
+model (model), or the control logic in Icarus or its flow (logic). The
+other analog blocks are schematics with estimated wire loads, and the
+whole-circuit benches run the control logic in Icarus through d_cosim.
+doc/datasheet.rst gives the same figures with the curves, the noise
+estimate and the behaviour with the clock absent.
 
 The specification's rows stand as follows.
 
-| Row                           | Limit            | Worst     | Where            | Status                |
-|-------------------------------|------------------|-----------|------------------|-----------------------|
-| regulation, segments in band  | at least 4       | 4         | every corner     | met                   |
-| level, -0.5 V range           | -0.55 to -0.45 V | -0.5128 V | fast, 1 uA       | met                   |
-| level, -1.0 V range           | -1.06 to -0.94 V | -1.0081 V | fast, 1 uA       | met                   |
-| level with mismatch, -0.5 V   | at most 50 mV    | 44.4 mV   | goal             | met                   |
-| level with mismatch, -1.0 V   | at most 60 mV    | 51.1 mV   | goal             | met                   |
-| trip sigma, -0.5 V            | at most 16.7 mV  | 10.5 mV   | slow, 30 samples | met                   |
-| trip sigma, -1.0 V            | at most 20 mV    | 14.3 mV   | slow, 30 samples | met                   |
-| pump capacity at -1.0 V       | at least 25 uA   | 41.44 uA  | slow, 70 C       | met                   |
-| supply current                | at most 9 uA     | 4.261 uA  | typical          | met                   |
-| supply current, stretch       | at most 5 uA     | 4.261 uA  | typical          | met                   |
-| VBB start-up                  | at most 30 us    | 12.71 us  | slow             | met                   |
-| bias start-up                 | at most 30 us    | 6.07 us   | fast             | met                   |
-| ripple, -1.0 V, 20 uA         | at most 80 mV    | 56.2 mV   | fast             | met                   |
-| level at 1.2 V, 5 uA          | -0.55 to -0.45 V | -0.4953 V | typical          | met                   |
-| level at 1.0 V, 1 uA, stretch | -0.55 to -0.45 V | none      | typical          | missed, the run stops |
-| model agreement               | at most 20 mV    | 3.05 mV   | typical          | met, signoff sim      |
-| logic bench failures          | exactly 0        | 0         | Icarus, model    | met, signoff sim      |
-| logic reset, unknown outputs  | exactly 0        | 0         | Icarus           | met, signoff sim      |
-| logic route violations        | exactly 0        | 0         | flow run         | met, signoff sim      |
-| logic setup slack, 5% derate  | at least 0 ns    | 77.71 ns  | slow, flow run   | met, signoff sim      |
-| logic hold slack, 5% derate   | at least 0 ns    | 0.095 ns  | fast, flow run   | met, signoff sim      |
+| Row                                    | Limit            | Worst     | Corner           | Source           | Status |
+|----------------------------------------|------------------|-----------|------------------|------------------|--------|
+| regulation, segments in band (typical) | at least 4       | 4         | typical          | extracted core   | met    |
+| regulation, segments in band           | at least 4       | 4         | every corner     | extracted core   | met    |
+| level, -0.5 V range, 1 and 20 uA       | -0.55 to -0.45 V | -0.5128 V | fast             | extracted core   | met    |
+| level, -1.0 V range, 20 and 1 uA       | -1.06 to -0.94 V | -1.0079 V | fast             | extracted core   | met    |
+| level with mismatch, -0.5 V (3 sigma)  | -0.55 to -0.45 V | -0.4557 V | slow, 30 samples | schematic        | met    |
+| level with mismatch, -1.0 V (3 sigma)  | -1.06 to -0.94 V | -0.9503 V | slow, 30 samples | schematic        | met    |
+| trip sigma, -0.5 V                     | at most 16.7 mV  | 10.5 mV   | slow, 30 samples | schematic        | met    |
+| trip sigma, -1.0 V                     | at most 20 mV    | 14.3 mV   | slow, 30 samples | schematic        | met    |
+| level error with mismatch, -0.5 V      | at most 50 mV    | 44.4 mV   | goal             | schematic        | met    |
+| level error with mismatch, -1.0 V      | at most 60 mV    | 50.9 mV   | goal             | schematic        | met    |
+| pump capacity at -1.0 V, 1.62 V        | at least 25 uA   | 41.44 uA  | slow, 70 C       | extracted core   | met    |
+| supply current, -0.5 V, 1 uA           | at most 9 uA     | 4.286 uA  | typical          | extracted core   | met    |
+| supply current, stretch                | at most 5 uA     | 4.286 uA  | typical          | extracted core   | met    |
+| VBB start-up after a 10 us ramp        | at most 30 us    | 12.71 us  | slow             | extracted core   | met    |
+| bias start-up after the ramp           | at most 30 us    | 6.07 us   | fast             | extracted core   | met    |
+| ripple, -1.0 V, 20 uA                  | at most 80 mV    | 55.0 mV   | fast             | extracted core   | met    |
+| level at 1.2 V, 5 uA                   | -0.55 to -0.45 V | -0.4954 V | typical          | extracted core   | met    |
+| level at 1.0 V, 1 uA, stretch          | -0.55 to -0.45 V | none      | typical          | extracted core   | missed |
+| model against transistors, -1.0 V      | at most 20 mV    | 2.9 mV    | typical          | model, extracted | met    |
+| logic bench failures                   | 0                | 0         | Icarus           | logic, model     | met    |
+| logic reset, unknown outputs           | 0                | 0         | Icarus           | logic            | met    |
+| logic route violations                 | 0                | 0         | flow             | logic            | met    |
+| logic setup slack, 5% derate           | at least 0 ns    | 77.70 ns  | flow, slow       | logic            | met    |
+| logic hold slack, 5% derate            | at least 0 ns    | 0.094 ns  | flow, fast       | logic            | met    |
 
-The project's own rows hold as follows.
+The project's own rows stand as follows.
 
-| Row                               | Limit            | Worst     | Where        | Status           |
-|-----------------------------------|------------------|-----------|--------------|------------------|
-| junction forward bias, capacity   | at most 300 mV   | 198 mV    | fast         | met              |
-| junction forward bias, regulation | at most 300 mV   | 247 mV    | slow         | met              |
-| junction forward bias, supply     | at most 300 mV   | 243 mV    | typical      | met              |
-| junction forward bias, clock stop | at most 300 mV   | 248 mV    | slow, -0.5 V | met              |
-| well model charge balance         | at most 25 nA    | 6.6 nA    | slow         | met              |
-| whole cycles, first 1 uA window   | at least 3       | 3         | fast         | met              |
-| whole cycles, last 1 uA window    | at least 3       | 5         | fast         | met              |
-| range switch resistance           | at most 3 kOhm   | 1150 Ohm  | slow         | met              |
-| divider current at -1.0 V         | at most 1.5 uA   | 1.448 uA  | slow         | met              |
-| comparator delay, 0.05 mV/ns ramp | at most 50 ns    | 100.0 ns  | slow         | missed           |
-| half cycles per one-edge burst    | exactly 1        | 1         | every corner | met              |
-| restart after det rises           | at most 50 ns    | 55.7 ns   | slow         | missed           |
-| bias cell start-up, alone         | at most 30 us    | 6.07 us   | fast         | met              |
-| model level, -0.5 V, 1 uA         | -0.55 to -0.45 V | -0.5049 V | typical      | met, signoff sim |
-| model level, -1.0 V, 20 uA        | -1.06 to -0.94 V | -0.9927 V | slow         | met, signoff sim |
+| Row                               | Limit            | Worst     | Corner       | Source           | Status |
+|-----------------------------------|------------------|-----------|--------------|------------------|--------|
+| junction forward bias, capacity   | at most 300 mV   | 198 mV    | fast         | extracted core   | met    |
+| junction forward bias, regulation | at most 300 mV   | 247 mV    | slow         | extracted core   | met    |
+| junction forward bias, supply     | at most 300 mV   | 243 mV    | typical      | extracted core   | met    |
+| junction forward bias, clock stop | at most 300 mV   | 248 mV    | slow, -0.5 V | extracted core   | met    |
+| well model charge balance         | at most 25 nA    | 6.6 nA    | slow         | schematic        | met    |
+| whole cycles, first 1 uA window   | at least 3       | 3         | fast         | extracted core   | met    |
+| whole cycles, last 1 uA window    | at least 3       | 4         | fast         | extracted core   | met    |
+| range switch resistance           | at most 3 kOhm   | 1150 Ohm  | slow         | schematic        | met    |
+| divider current at -1.0 V         | at most 1.5 uA   | 1.448 uA  | slow         | schematic        | met    |
+| comparator delay, 0.05 mV/ns ramp | at most 50 ns    | 99.97 ns  | slow         | schematic        | missed |
+| half cycles per one-edge burst    | exactly 1        | 1         | every corner | extracted core   | met    |
+| restart after det rises           | at most 50 ns    | 55.66 ns  | slow         | extracted core   | missed |
+| bias cell start-up, alone         | at most 30 us    | 6.07 us   | fast         | schematic        | met    |
+| model level, -0.5 V, 1 uA         | -0.55 to -0.45 V | -0.5049 V | typical      | model            | met    |
+| model level, -1.0 V, 20 uA        | -1.06 to -0.94 V | -0.9927 V | slow         | model            | met    |
+| ready set before the range change | at least 1       | 1         | every corner | extracted, logic | met    |
+| ready after the range change      | 15 to 30 us      | 15.6 us   | fast         | extracted, logic | met    |
+| detector noise, -0.5 V            | at most 1875 uV  | 707 uV    | fast         | schematic        | met    |
+| detector noise, -1.0 V            | at most 2500 uV  | 968 uV    | fast         | schematic        | met    |
+| logic ready in reset              | at most 180 mV   | 0.001 mV  | slow         | schematic        | met    |
+| logic standby current             | at most 200 nA   | 629.9 nA  | slow         | schematic        | missed |
 
 The drawn pump core has its own configuration, signoff/pump_core.toml,
-which ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full
-rules, an LVS match of 32 devices and 15 ports, its area of 9,234 um2
-(95.7 by 96.5 um) against a budget of 10,500 um2, and a capacity of
-41.2 uA at ss (extracted, eight bench phases, VBB held at -1.0 V). The
-planted layout fault, the n-well strip between the two transfer p-wells
-left out, is caught by LVS.
-
-The regulation bench also prints the supply current at -1.0 V and 20 uA,
-averaged over whole ripple cycles: 32.33 uA at typical, 34.45 uA at slow
-and 33.50 uA at fast, a current efficiency of 58 to 62%. A deck of the
-first cut's review, averaging from 10 to 30 us, gave 30.1, 31.1 and
-40.4 uA there. Every row that is missed or not built stands in signoff/pending
-with its reason, and the run ends SIGNOFF OPEN. The block figures at the
-crossed corners are in doc/crossed_corners.rst.
+which ends SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck
+and Magic's full rules, an LVS match, its area of 9,234 um2 against a
+budget of 10,500 um2, and its capacity bench on the core alone. The run of
+signoff/tonwell.toml ends SIGNOFF OPEN, and every row that is missed or
+not built stands in signoff/pending with its figure. The block figures at
+the crossed corners are in doc/crossed_corners.rst.
 
 ## 3. Use
 
@@ -157,10 +159,10 @@ at -1.0 V and 20 uA:
 
     make sim
 
-It builds the netlists and the pump core's GDS, runs for about 21 minutes
-with every core busy (the typical regulation run of CI; it was not timed
-alone), and ends with status 0 whenever the
-simulation ran. A row that the run misses is printed as a plain line
+It builds the netlists, the pump core's GDS and the control logic, runs
+for about 33 minutes with every core busy (the typical regulation run of
+CI, with the release run beside it for its first 20 minutes; it was not
+timed alone), and ends with status 0 whenever the simulation ran. A row that the run misses is printed as a plain line
 (`main job misses row ...`); only a run that fails to simulate ends with an
 error.
 
@@ -190,6 +192,7 @@ The following targets are run by hand and are not part of CI.
 | `make model-clockloss` | model record: bench clock lost for 100 us at -1.0 V, 1 uA (doc/records/model_clockloss.txt)   |
 | `make model-loadsteps` | model record: load steps between 1 and 20 uA in both ranges (doc/records/model_loadsteps.txt) |
 | `make model-params`    | renews model/tonwell_typical.svh from a typical run of the model bench                        |
+| `make clock-absent`    | whole circuit with the clock held low from -1.0 V, 0 and 1 uA (doc/datasheet.rst, section 8) |
 
 ## 4. Tools
 
