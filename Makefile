@@ -108,11 +108,13 @@ test: tcltest signoff
 # signoff sim exits 1 for a missed row as well as for a failed run. The main
 # job fails only when the run itself failed (a figure not measured or an
 # ngspice error), and prints a plain line for each row that it misses.
+RUN_FAILED := not measured\|gave no value\|ngspice\|SIGNOFF ERROR
+
 sim: netlist layout flow cosim
 	@mkdir -p build
 	@signoff sim signoff/tonwell.toml regulation --corner typical \
 	     --out build/sim | tee build/sim.log; \
-	 if grep -q "not measured\|gave no value\|ngspice\|SIGNOFF ERROR" build/sim.log \
+	 if grep -q "$(RUN_FAILED)" build/sim.log \
 	    || ! grep -q "^regulation typical:" build/sim.log; then \
 	     echo "main job: the regulation run failed"; exit 1; \
 	 fi; \
@@ -195,7 +197,7 @@ build/plots/model.log:
 	@signoff sim signoff/tonwell.toml model --corner typical -j 1 \
 	     --out build/plots/model > $@.part 2>&1; \
 	 run=build/plots/model/spec/model/typical; \
-	 if grep -q "not measured\|gave no value\|ngspice\|SIGNOFF ERROR" $@.part \
+	 if grep -q "$(RUN_FAILED)" $@.part \
 	    || ! grep -q "^model typical:" $@.part \
 	    || [ ! -s $$run/model_vbb.txt ] || [ ! -s $$run/spice_vbb.txt ]; then \
 	     cat $@.part; echo "plots: the model run failed"; exit 1; \
