@@ -2,7 +2,9 @@
 # Makefile -- Tonwell netlists, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CELLS    := pump_core clkgen divider comparator bias
+CLKGEN   := clk_schmitt clk_edges det_sampler phase_toggle phase_xor \
+            gap_delay gate_driver pump_driver
+CELLS    := pump_core $(CLKGEN) divider comparator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) \

@@ -6,6 +6,7 @@
 
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/wells.spice
+.include $ROOT/spice/clkgen.spice
 
 * ---------------------------------------------------------------------------
 * Supply and clock
@@ -58,10 +59,11 @@ vwell   vbb    0      -1.0
 * Start the toggle flip-flops and samplers at rest in half A, because the
 * flip-flops have no reset and a balanced operating point would toggle at
 * the first clock edge.
-.ic v(xclkgen.qa)=0       v(xclkgen.qb)=0       v(xclkgen.phase)=0
-+   v(xclkgen.ta_m1)={vdd} v(xclkgen.tb_m1)={vdd}
-+   v(xclkgen.sa)=0       v(xclkgen.san)={vdd}   v(xclkgen.sb)=0
-+   v(xclkgen.sbn)={vdd}
+.ic v(xclkgen.qa)=0              v(xclkgen.qb)=0
++   v(xclkgen.xphase.phase)=0
++   v(xclkgen.xtogglea.m1)={vdd}   v(xclkgen.xtoggleb.m1)={vdd}
++   v(xclkgen.xsamplea.s)=0      v(xclkgen.xsamplea.s_b)={vdd}
++   v(xclkgen.xsampleb.s)=0      v(xclkgen.xsampleb.s_b)={vdd}
 
 .save v(vdd) v(clk) v(dets) v(det) v(clk1) v(clk2) v(clk3) v(clk4)
 .tran 0.1n 3.5u 0 0.2n

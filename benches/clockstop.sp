@@ -5,6 +5,7 @@
 .option num_threads=1
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/wells.spice
+.include $ROOT/spice/clkgen.spice
 .param vhold=-1.0
 
 * ---------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 .option num_threads=1
 .include $ROOT/spice/wires.spice
 .include $ROOT/spice/wells.spice
+.include $ROOT/spice/clkgen.spice
 
 * ---------------------------------------------------------------------------
 * Supply and inputs
@@ -29,10 +30,11 @@ vwell   vbb    0      pwl(@well@)
 
 * Start the toggle flip-flops and samplers at rest in half A, because the
 * flip-flops have no reset.
-.ic v(xclkgen.qa)=0       v(xclkgen.qb)=0       v(xclkgen.phase)=0
-+   v(xclkgen.ta_m1)={vdd} v(xclkgen.tb_m1)={vdd}
-+   v(xclkgen.sa)=0       v(xclkgen.san)={vdd}   v(xclkgen.sb)=0
-+   v(xclkgen.sbn)={vdd}
+.ic v(xclkgen.qa)=0              v(xclkgen.qb)=0
++   v(xclkgen.xphase.phase)=0
++   v(xclkgen.xtogglea.m1)={vdd}   v(xclkgen.xtoggleb.m1)={vdd}
++   v(xclkgen.xsamplea.s)=0      v(xclkgen.xsamplea.s_b)={vdd}
++   v(xclkgen.xsampleb.s)=0      v(xclkgen.xsampleb.s_b)={vdd}
 
 .save v(clk) v(dets) v(clk1) v(clk2) i(vwell)
 .tran 1n @stop@ 0 2n

@@ -35,10 +35,11 @@ cready  ready  0      10f
 * level, so the compensation capacitors hold the -1.0 V ratio from the
 * first step. The clock generator starts at rest in half A.
 .ic v(vbb)=@start@ v(xtop.xanalog.xdet.tap)=@tap@ v(xtop.xanalog.xdet.xdivider.mid)=@mid@
-.ic v(xtop.xanalog.xclkgen.qa)=0       v(xtop.xanalog.xclkgen.qb)=0       v(xtop.xanalog.xclkgen.phase)=0
-+   v(xtop.xanalog.xclkgen.ta_m1)={vdd} v(xtop.xanalog.xclkgen.tb_m1)={vdd}
-+   v(xtop.xanalog.xclkgen.sa)=0       v(xtop.xanalog.xclkgen.san)={vdd}   v(xtop.xanalog.xclkgen.sb)=0
-+   v(xtop.xanalog.xclkgen.sbn)={vdd}
+.ic v(xtop.xanalog.xclkgen.qa)=0              v(xtop.xanalog.xclkgen.qb)=0
++   v(xtop.xanalog.xclkgen.xphase.phase)=0
++   v(xtop.xanalog.xclkgen.xtogglea.m1)={vdd}   v(xtop.xanalog.xclkgen.xtoggleb.m1)={vdd}
++   v(xtop.xanalog.xclkgen.xsamplea.s)=0      v(xtop.xanalog.xclkgen.xsamplea.s_b)={vdd}
++   v(xtop.xanalog.xclkgen.xsampleb.s)=0      v(xtop.xanalog.xclkgen.xsampleb.s_b)={vdd}
 
 .save v(vbb) v(xtop.det)
 .tran 1n @stop@ 0 5n

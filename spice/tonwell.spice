@@ -4,6 +4,7 @@
 
 .include wires.spice
 .include wells.spice
+.include clkgen.spice
 .include detector.spice
 
 * ---------------------------------------------------------------------------

@@ -1,0 +1,433 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
+T {pump_driver.sch -- split-drive pump clock and follower clocks} -400 -530 0 0 0.3 0.3 {}
+T {------------------------------------------------------------} -400 -500 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -420 0 0 {name=p1 lab=a}
+C {ipin.sym} -400 -390 0 0 {name=p2 lab=b}
+C {opin.sym} -400 -360 0 0 {name=p3 lab=out}
+C {opin.sym} -400 -330 0 0 {name=p4 lab=fol}
+C {opin.sym} -400 -300 0 0 {name=p5 lab=wg}
+C {iopin.sym} -400 -270 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -240 0 0 {name=p7 lab=vss}
+T {Phase gate, x = a nor b} 0 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=MPNA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {min: phase gate} 40 -400 0 0 0.2 0.2 {}
+N 20 -410 40 -410 {lab=vdd}
+C {lab_pin.sym} 40 -410 0 1 {name=l1 sig_type=std_logic lab=vdd}
+N -20 -380 -40 -380 {lab=a}
+C {lab_pin.sym} -40 -380 0 0 {name=l2 sig_type=std_logic lab=a}
+N 20 -380 40 -380 {lab=vdd}
+C {lab_pin.sym} 40 -380 0 1 {name=l3 sig_type=std_logic lab=vdd}
+N 20 -350 20 -330 {lab=mid}
+N 20 -330 20 -310 {lab=mid}
+N 20 -330 50 -330 {lab=mid}
+C {lab_pin.sym} 50 -330 0 1 {name=l4 sig_type=std_logic lab=mid}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=MPNB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {min: phase gate} 40 -300 0 0 0.2 0.2 {}
+N -20 -280 -40 -280 {lab=b}
+C {lab_pin.sym} -40 -280 0 0 {name=l5 sig_type=std_logic lab=b}
+N 20 -280 40 -280 {lab=vdd}
+C {lab_pin.sym} 40 -280 0 1 {name=l6 sig_type=std_logic lab=vdd}
+N 20 -250 40 -250 {lab=x}
+C {lab_pin.sym} 40 -250 0 1 {name=l7 sig_type=std_logic lab=x}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -140 0 0 {name=MNNA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {min: phase gate} 40 -160 0 0 0.2 0.2 {}
+N 20 -170 40 -170 {lab=x}
+C {lab_pin.sym} 40 -170 0 1 {name=l8 sig_type=std_logic lab=x}
+N -20 -140 -40 -140 {lab=a}
+C {lab_pin.sym} -40 -140 0 0 {name=l9 sig_type=std_logic lab=a}
+N 20 -110 40 -110 {lab=vss}
+C {lab_pin.sym} 40 -110 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 20 -140 40 -140 {lab=vss}
+C {lab_pin.sym} 40 -140 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -140 0 0 {name=MNNB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {min: phase gate} 290 -160 0 0 0.2 0.2 {}
+N 270 -170 290 -170 {lab=x}
+C {lab_pin.sym} 290 -170 0 1 {name=l12 sig_type=std_logic lab=x}
+N 230 -140 210 -140 {lab=b}
+C {lab_pin.sym} 210 -140 0 0 {name=l13 sig_type=std_logic lab=b}
+N 270 -110 290 -110 {lab=vss}
+C {lab_pin.sym} 290 -110 0 1 {name=l14 sig_type=std_logic lab=vss}
+N 270 -140 290 -140 {lab=vss}
+C {lab_pin.sym} 290 -140 0 1 {name=l15 sig_type=std_logic lab=vss}
+T {Split drive} 600 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -380 0 0 {name=MPOFF
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W 4u: turns the output PMOS off fast} 640 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=MNPON
+L=2.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {L 2.5u: PMOS turns on over 1 ns} 640 -280 0 0 0.2 0.2 {}
+N 580 -380 580 -320 {lab=x}
+N 580 -320 580 -260 {lab=x}
+N 540 -320 580 -320 {lab=x}
+C {lab_pin.sym} 540 -320 0 0 {name=l16 sig_type=std_logic lab=x}
+N 620 -350 620 -320 {lab=gp}
+N 620 -320 620 -290 {lab=gp}
+N 620 -320 660 -320 {lab=gp}
+C {lab_pin.sym} 660 -320 0 1 {name=l17 sig_type=std_logic lab=gp}
+N 620 -410 640 -410 {lab=vdd}
+C {lab_pin.sym} 640 -410 0 1 {name=l18 sig_type=std_logic lab=vdd}
+N 620 -380 640 -380 {lab=vdd}
+C {lab_pin.sym} 640 -380 0 1 {name=l19 sig_type=std_logic lab=vdd}
+N 620 -230 640 -230 {lab=vss}
+C {lab_pin.sym} 640 -230 0 1 {name=l20 sig_type=std_logic lab=vss}
+N 620 -260 640 -260 {lab=vss}
+C {lab_pin.sym} 640 -260 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPNON
+L=1.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {L 1.5u: NMOS turns on over 1 ns} 640 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 20 0 0 {name=MNOFF
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W 1.5u: turns the output NMOS off fast} 640 0 0 0 0.2 0.2 {}
+N 580 -100 580 -40 {lab=x}
+N 580 -40 580 20 {lab=x}
+N 540 -40 580 -40 {lab=x}
+C {lab_pin.sym} 540 -40 0 0 {name=l22 sig_type=std_logic lab=x}
+N 620 -70 620 -40 {lab=gn}
+N 620 -40 620 -10 {lab=gn}
+N 620 -40 660 -40 {lab=gn}
+C {lab_pin.sym} 660 -40 0 1 {name=l23 sig_type=std_logic lab=gn}
+N 620 -130 640 -130 {lab=vdd}
+C {lab_pin.sym} 640 -130 0 1 {name=l24 sig_type=std_logic lab=vdd}
+N 620 -100 640 -100 {lab=vdd}
+C {lab_pin.sym} 640 -100 0 1 {name=l25 sig_type=std_logic lab=vdd}
+N 620 50 640 50 {lab=vss}
+C {lab_pin.sym} 640 50 0 1 {name=l26 sig_type=std_logic lab=vss}
+N 620 20 640 20 {lab=vss}
+C {lab_pin.sym} 640 20 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -330 0 0 {name=MPOUT
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {Wp 20u: 4.1 pF pump cap} 1040 -350 0 0 0.2 0.2 {}
+N 1020 -300 1040 -300 {lab=out}
+C {lab_pin.sym} 1040 -300 0 1 {name=l28 sig_type=std_logic lab=out}
+N 980 -330 960 -330 {lab=gp}
+C {lab_pin.sym} 960 -330 0 0 {name=l29 sig_type=std_logic lab=gp}
+N 1020 -360 1040 -360 {lab=vdd}
+C {lab_pin.sym} 1040 -360 0 1 {name=l30 sig_type=std_logic lab=vdd}
+N 1020 -330 1040 -330 {lab=vdd}
+C {lab_pin.sym} 1040 -330 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -180 0 0 {name=MNOUT
+L=0.15
+W=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {Wn 8u: 4.1 pF pump cap} 1040 -200 0 0 0.2 0.2 {}
+N 1020 -210 1040 -210 {lab=out}
+C {lab_pin.sym} 1040 -210 0 1 {name=l32 sig_type=std_logic lab=out}
+N 980 -180 960 -180 {lab=gn}
+C {lab_pin.sym} 960 -180 0 0 {name=l33 sig_type=std_logic lab=gn}
+N 1020 -150 1040 -150 {lab=vss}
+C {lab_pin.sym} 1040 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
+N 1020 -180 1040 -180 {lab=vss}
+C {lab_pin.sym} 1040 -180 0 1 {name=l35 sig_type=std_logic lab=vss}
+T {Follower clocks} 1400 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -380 0 0 {name=MPFK
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {low threshold, L 1u PMOS} 1440 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -260 0 0 {name=MNFK
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {fol rises as the output NMOS turns on} 1440 -280 0 0 0.2 0.2 {}
+N 1380 -380 1380 -320 {lab=gn}
+N 1380 -320 1380 -260 {lab=gn}
+N 1340 -320 1380 -320 {lab=gn}
+C {lab_pin.sym} 1340 -320 0 0 {name=l36 sig_type=std_logic lab=gn}
+N 1420 -350 1420 -320 {lab=kn}
+N 1420 -320 1420 -290 {lab=kn}
+N 1420 -320 1460 -320 {lab=kn}
+C {lab_pin.sym} 1460 -320 0 1 {name=l37 sig_type=std_logic lab=kn}
+N 1420 -410 1440 -410 {lab=vdd}
+C {lab_pin.sym} 1440 -410 0 1 {name=l38 sig_type=std_logic lab=vdd}
+N 1420 -380 1440 -380 {lab=vdd}
+C {lab_pin.sym} 1440 -380 0 1 {name=l39 sig_type=std_logic lab=vdd}
+N 1420 -230 1440 -230 {lab=vss}
+C {lab_pin.sym} 1440 -230 0 1 {name=l40 sig_type=std_logic lab=vss}
+N 1420 -260 1440 -260 {lab=vss}
+C {lab_pin.sym} 1440 -260 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -380 0 0 {name=MPFD
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W 4/2u: 0.29 pF follower MIM} 1740 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -260 0 0 {name=MNFD
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W 4/2u: 0.29 pF follower MIM} 1740 -280 0 0 0.2 0.2 {}
+N 1680 -380 1680 -320 {lab=kn}
+N 1680 -320 1680 -260 {lab=kn}
+N 1640 -320 1680 -320 {lab=kn}
+C {lab_pin.sym} 1640 -320 0 0 {name=l42 sig_type=std_logic lab=kn}
+N 1720 -350 1720 -320 {lab=fol}
+N 1720 -320 1720 -290 {lab=fol}
+N 1720 -320 1760 -320 {lab=fol}
+C {lab_pin.sym} 1760 -320 0 1 {name=l43 sig_type=std_logic lab=fol}
+N 1720 -410 1740 -410 {lab=vdd}
+C {lab_pin.sym} 1740 -410 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 1720 -380 1740 -380 {lab=vdd}
+C {lab_pin.sym} 1740 -380 0 1 {name=l45 sig_type=std_logic lab=vdd}
+N 1720 -230 1740 -230 {lab=vss}
+C {lab_pin.sym} 1740 -230 0 1 {name=l46 sig_type=std_logic lab=vss}
+N 1720 -260 1740 -260 {lab=vss}
+C {lab_pin.sym} 1740 -260 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MPWK
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {wg falls as the output PMOS turns on} 1440 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 20 0 0 {name=MNWK
+L=1.0
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {high threshold, L 1u NMOS} 1440 0 0 0 0.2 0.2 {}
+N 1380 -100 1380 -40 {lab=gp}
+N 1380 -40 1380 20 {lab=gp}
+N 1340 -40 1380 -40 {lab=gp}
+C {lab_pin.sym} 1340 -40 0 0 {name=l48 sig_type=std_logic lab=gp}
+N 1420 -70 1420 -40 {lab=kp}
+N 1420 -40 1420 -10 {lab=kp}
+N 1420 -40 1460 -40 {lab=kp}
+C {lab_pin.sym} 1460 -40 0 1 {name=l49 sig_type=std_logic lab=kp}
+N 1420 -130 1440 -130 {lab=vdd}
+C {lab_pin.sym} 1440 -130 0 1 {name=l50 sig_type=std_logic lab=vdd}
+N 1420 -100 1440 -100 {lab=vdd}
+C {lab_pin.sym} 1440 -100 0 1 {name=l51 sig_type=std_logic lab=vdd}
+N 1420 50 1440 50 {lab=vss}
+C {lab_pin.sym} 1440 50 0 1 {name=l52 sig_type=std_logic lab=vss}
+N 1420 20 1440 20 {lab=vss}
+C {lab_pin.sym} 1440 20 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MPWD
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W 4/2u: 0.29 pF follower MIM} 1740 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 20 0 0 {name=MNWD
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W 4/2u: 0.29 pF follower MIM} 1740 0 0 0 0.2 0.2 {}
+N 1680 -100 1680 -40 {lab=kp}
+N 1680 -40 1680 20 {lab=kp}
+N 1640 -40 1680 -40 {lab=kp}
+C {lab_pin.sym} 1640 -40 0 0 {name=l54 sig_type=std_logic lab=kp}
+N 1720 -70 1720 -40 {lab=wg}
+N 1720 -40 1720 -10 {lab=wg}
+N 1720 -40 1760 -40 {lab=wg}
+C {lab_pin.sym} 1760 -40 0 1 {name=l55 sig_type=std_logic lab=wg}
+N 1720 -130 1740 -130 {lab=vdd}
+C {lab_pin.sym} 1740 -130 0 1 {name=l56 sig_type=std_logic lab=vdd}
+N 1720 -100 1740 -100 {lab=vdd}
+C {lab_pin.sym} 1740 -100 0 1 {name=l57 sig_type=std_logic lab=vdd}
+N 1720 50 1740 50 {lab=vss}
+C {lab_pin.sym} 1740 50 0 1 {name=l58 sig_type=std_logic lab=vss}
+N 1720 20 1740 20 {lab=vss}
+C {lab_pin.sym} 1740 20 0 1 {name=l59 sig_type=std_logic lab=vss}
