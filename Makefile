@@ -219,3 +219,15 @@ clock-absent: netlist layout flow
 	    --at iload=0,1 -j 1 --out build/records/clockabsent
 
 include crossed/crossed.mk
+
+# ---------------------------------------------------------------------------
+# Clock generator split
+# ---------------------------------------------------------------------------
+# The clock generator was one flat sheet up to c369b3f and was split into
+# its leaves, unchanged, in 4742eb3. netgen compares the two views from git
+# and writes doc/records/clkgen_split.txt; later resizes are not part of it.
+
+.PHONY: clkgen-split
+
+clkgen-split:
+	sh tests/clkgen_split.sh c369b3f 4742eb3 doc/records/clkgen_split.txt
