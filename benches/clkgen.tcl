@@ -98,16 +98,16 @@ foreach start $starts end $ends {
     set half_cycles [expr {$transitions / double([llength $phases])}]
     lappend count($sampled) $half_cycles
 
-    # First rising gate phase after det
+    # First transfer after det
     set first Inf
-    foreach name {clk1 clk2} {
+    foreach name {clk3 clk4} {
         set edge [lindex [between [crossings_of $name 0.5 rise] $start $end] 0]
         if {$edge ne ""} {
             set first [expr {min($first, $edge)}]
         }
     }
     if {$first == Inf} {
-        lappend problems "$label: no clk1 or clk2 rising edge"
+        lappend problems "$label: no clk3 or clk4 rising edge"
         continue
     }
     set delay [expr {($first - $start) * 1e9}]

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
-T {gap_delay.sch -- three RC gap stages of the phase chain} -400 -530 0 0 0.3 0.3 {}
+T {gap_delay.sch -- gap and precharge delays of the phase chain} -400 -530 0 0 0.3 0.3 {}
 T {------------------------------------------------------------} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -390 0 0 {name=p2 lab=p1}
@@ -16,7 +16,7 @@ C {opin.sym} -400 -270 0 0 {name=p6 lab=p3}
 C {opin.sym} -400 -240 0 0 {name=p7 lab=p3_b}
 C {iopin.sym} -400 -210 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -180 0 0 {name=p9 lab=vss}
-T {Gap after steps 1, 5} 0 -460 0 0 0.3 0.3 {}
+T {Gap after steps 3, 7} 0 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=MPSRC1
 L=0.15
 W=1
@@ -75,7 +75,7 @@ N 350 -290 350 -260 {lab=d1}
 C {lab_pin.sym} 350 -260 0 1 {name=l8 sig_type=std_logic lab=d1}
 N 330 -320 310 -320 {lab=vss}
 C {lab_pin.sym} 310 -320 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {L 30u: gap after steps 1, 5} 380 -340 0 0 0.2 0.2 {}
+T {L 30u: gap after steps 3, 7} 380 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -320 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 600 -350 600 -380 {lab=d1}
 C {lab_pin.sym} 600 -380 0 1 {name=l10 sig_type=std_logic lab=d1}
@@ -174,10 +174,10 @@ N 1220 -230 1240 -230 {lab=vss}
 C {lab_pin.sym} 1240 -230 0 1 {name=l22 sig_type=std_logic lab=vss}
 N 1220 -260 1240 -260 {lab=vss}
 C {lab_pin.sym} 1240 -260 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {Gap after steps 2, 6} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MPSRC2
-L=0.15
-W=1
+T {Precharge, steps 4 to 5} 0 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MPSRC2
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -186,12 +186,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {Wp 1u: equal rise and fall delay} 40 100 0 0 0.2 0.2 {}
+T {LVT L 1u: rise delay flat over corners} 40 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNSRC2
-L=0.45
+L=2
 W=0.42
 nf=1
 mult=1
@@ -204,7 +204,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {Ln 0.45u: Ron offsets RC over corners} 40 220 0 0 0.2 0.2 {}
+T {L 2u: Ron offsets RC over corners} 40 220 0 0 0.2 0.2 {}
 N -20 120 -20 180 {lab=p1}
 N -20 180 -20 240 {lab=p1}
 N -60 180 -20 180 {lab=p1}
@@ -223,7 +223,7 @@ N 20 240 40 240 {lab=vss}
 C {lab_pin.sym} 40 240 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 350 180 0 0 {name=R2
 W=0.35
-L=16
+L=30
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -233,13 +233,13 @@ N 350 210 350 240 {lab=d2}
 C {lab_pin.sym} 350 240 0 1 {name=l31 sig_type=std_logic lab=d2}
 N 330 180 310 180 {lab=vss}
 C {lab_pin.sym} 310 180 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {L 16u: gap after steps 2, 6} 380 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 180 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {L 30u: precharge time} 380 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 180 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 600 150 600 120 {lab=d2}
 C {lab_pin.sym} 600 120 0 1 {name=l33 sig_type=std_logic lab=d2}
 N 600 210 600 240 {lab=vss}
 C {lab_pin.sym} 600 240 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {7x7u: RC of the gap} 630 160 0 0 0.2 0.2 {}
+T {16x16u: 25 ns at typical} 630 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MPTAP2
 L=0.15
 W=0.84
@@ -332,7 +332,7 @@ N 1220 270 1240 270 {lab=vss}
 C {lab_pin.sym} 1240 270 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1220 240 1240 240 {lab=vss}
 C {lab_pin.sym} 1240 240 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {Gap after steps 3, 7} 0 540 0 0 0.3 0.3 {}
+T {Gap after steps 5, 1} 0 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=MPSRC3
 L=0.15
 W=0.6
@@ -391,7 +391,7 @@ N 350 710 350 740 {lab=d3}
 C {lab_pin.sym} 350 740 0 1 {name=l54 sig_type=std_logic lab=d3}
 N 330 680 310 680 {lab=vss}
 C {lab_pin.sym} 310 680 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {L 22u: gap after steps 3, 7} 380 660 0 0 0.2 0.2 {}
+T {L 22u: gap after steps 5, 1} 380 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 680 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 600 650 600 620 {lab=d3}
 C {lab_pin.sym} 600 620 0 1 {name=l56 sig_type=std_logic lab=d3}
