@@ -339,8 +339,8 @@ proc pump_params {windows} {
     }
     set start [expr {$low - ($high - $low) / 8.0}]
     dict set p restart [model::first_after $start \
-        [cycles::crossings $times [wave::column $record v(clk1)] $half rise] \
-        [cycles::crossings $times [wave::column $record v(clk2)] $half rise]]
+        [cycles::crossings $times [wave::column $record v(clk3)] $half rise] \
+        [cycles::crossings $times [wave::column $record v(clk4)] $half rise]]
     return $p
 }
 

@@ -28,7 +28,7 @@ xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
 xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
 vwell   vbb    0      pwl(@well@)
 
-* Start the toggle flip-flops and samplers at rest in half A, because the
+* Start the toggle flip-flops and samplers parked, because the
 * flip-flops have no reset.
 .ic v(xclkgen.qa)=0              v(xclkgen.qb)=0
 +   v(xclkgen.xphase.phase)=0
@@ -36,7 +36,7 @@ vwell   vbb    0      pwl(@well@)
 +   v(xclkgen.xsamplea.s)=0      v(xclkgen.xsamplea.s_b)={vdd}
 +   v(xclkgen.xsampleb.s)=0      v(xclkgen.xsampleb.s_b)={vdd}
 
-.save v(clk) v(dets) v(clk1) v(clk2) i(vwell)
+.save v(clk) v(dets) v(clk3) v(clk4) i(vwell)
 .tran 1n @stop@ 0 2n
 
 .control
@@ -45,6 +45,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata model_pump.txt v(clk) v(dets) v(clk1) v(clk2) i(vwell)
+wrdata model_pump.txt v(clk) v(dets) v(clk3) v(clk4) i(vwell)
 .endc
 .end
