@@ -1,0 +1,57 @@
+* stress -- clock generator and pump core from the idle zero state
+* ---------------------------------------------------------------------------
+* stress.sp -- device voltages through pumping, a stop and a restart
+* ---------------------------------------------------------------------------
+.option num_threads=1
+.include $ROOT/spice/wires.spice
+.include $ROOT/spice/wells.spice
+.include $ROOT/spice/clkgen.spice
+
+* ---------------------------------------------------------------------------
+* Supply and inputs
+* ---------------------------------------------------------------------------
+* det is high but for a 400 ns gap from 2.2 us, which parks the pump and
+* restarts it on a burst edge. The bench clock stops low for 1 us from
+* 3.06 us and restarts with a rising edge at 4.1 us.
+vdd      vdd    0      {vdd}
+vclkunit clku   0      pulse(0 1 0 1n 1n 49n 100n)
+vrun     run    0      pwl(0 1 3.06u 1 3.061u 0 4.06u 0 4.061u 1)
+bclk     clks   0      v = {vdd} * v(clku) * v(run)
+rclk     clks   clk    1k
+vdetsrc  dets   0      pwl(0 {vdd} 2.2u {vdd} 2.208u 0 2.6u 0 2.608u {vdd})
+rdet     dets   det    1k
+
+* ---------------------------------------------------------------------------
+* Pump and held well
+* ---------------------------------------------------------------------------
+xclkgen clk det clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vdd 0 clkgen
+xpump   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd 0
++       pwell_a pwell_b nwell_a nwell_b                pump_core
+xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
+xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
+vwell   vbb    0      -1.0
+
+* ---------------------------------------------------------------------------
+* Idle zero state
+* ---------------------------------------------------------------------------
+* Every boosted node, pump node and well starts at 0 V with vdd settled,
+* as after a long stop. The toggle flip-flops have no reset, so they start
+* at rest in half A.
+.ic v(xpump.gate_a)=0 v(xpump.gate_b)=0 v(xpump.fol_a)=0 v(xpump.fol_b)=0
++   v(xpump.wg_a)=0   v(xpump.wg_b)=0   v(xpump.pump_a)=0 v(xpump.pump_b)=0
++   v(pwell_a)=0      v(pwell_b)=0      v(nwell_a)=0      v(nwell_b)=0
+.ic v(xclkgen.qa)=0              v(xclkgen.qb)=0
++   v(xclkgen.xphase.phase)=0
++   v(xclkgen.xtogglea.m1)={vdd}   v(xclkgen.xtoggleb.m1)={vdd}
++   v(xclkgen.xsamplea.s)=0      v(xclkgen.xsamplea.s_b)={vdd}
++   v(xclkgen.xsampleb.s)=0      v(xclkgen.xsampleb.s_b)={vdd}
+
+@save@
+.tran 0.1n 6u 0 0.2n
+
+.control
+set num_threads=1
+run
+@control@
+.endc
+.end
