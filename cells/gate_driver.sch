@@ -105,8 +105,8 @@ N 20 -80 40 -80 {lab=vss}
 C {lab_pin.sym} 40 -80 0 1 {name=l14 sig_type=std_logic lab=vss}
 N 20 -50 40 -50 {lab=vss}
 C {lab_pin.sym} 40 -50 0 1 {name=l15 sig_type=std_logic lab=vss}
-T {Pre-driver and output} 600 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -380 0 0 {name=MPPRE
+T {Pre-driver and output} 600 -660 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -540 0 0 {name=MPLIM
 L=3
 W=0.42
 nf=1
@@ -120,9 +120,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {L 3u: delay matched taper} 640 -400 0 0 0.2 0.2 {}
+T {L 3u, always on: slow rise of y} 640 -560 0 0 0.2 0.2 {}
+N 580 -540 560 -540 {lab=vss}
+C {lab_pin.sym} 560 -540 0 0 {name=l28 sig_type=std_logic lab=vss}
+N 620 -570 640 -570 {lab=vdd}
+C {lab_pin.sym} 640 -570 0 1 {name=l29 sig_type=std_logic lab=vdd}
+N 620 -540 640 -540 {lab=vdd}
+C {lab_pin.sym} 640 -540 0 1 {name=l30 sig_type=std_logic lab=vdd}
+N 620 -510 620 -410 {lab=ys}
+N 620 -460 660 -460 {lab=ys}
+C {lab_pin.sym} 660 -460 0 1 {name=l31 sig_type=std_logic lab=ys}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -380 0 0 {name=MPPRE
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {L 0.15u: little channel charge into y} 640 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=MNPRE
-L=0.42
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -135,7 +159,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L 0.42u: delay matched taper} 640 -280 0 0 0.2 0.2 {}
+T {L 0.15u: little channel charge into y} 640 -280 0 0 0.2 0.2 {}
 N 580 -380 580 -320 {lab=x}
 N 580 -320 580 -260 {lab=x}
 N 540 -320 580 -320 {lab=x}
@@ -144,14 +168,35 @@ N 620 -350 620 -320 {lab=y}
 N 620 -320 620 -290 {lab=y}
 N 620 -320 660 -320 {lab=y}
 C {lab_pin.sym} 660 -320 0 1 {name=l17 sig_type=std_logic lab=y}
-N 620 -410 640 -410 {lab=vdd}
-C {lab_pin.sym} 640 -410 0 1 {name=l18 sig_type=std_logic lab=vdd}
 N 620 -380 640 -380 {lab=vdd}
 C {lab_pin.sym} 640 -380 0 1 {name=l19 sig_type=std_logic lab=vdd}
 N 620 -230 640 -230 {lab=vss}
 C {lab_pin.sym} 640 -230 0 1 {name=l20 sig_type=std_logic lab=vss}
 N 620 -260 640 -260 {lab=vss}
 C {lab_pin.sym} 640 -260 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -120 0 0 {name=MPCAP
+L=1
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {0.6x1u gate on y: delay with MPLIM, damps kicks} 800 -140 0 0 0.2 0.2 {}
+N 740 -120 720 -120 {lab=y}
+C {lab_pin.sym} 720 -120 0 0 {name=l32 sig_type=std_logic lab=y}
+N 780 -150 800 -150 {lab=vdd}
+C {lab_pin.sym} 800 -150 0 1 {name=l33 sig_type=std_logic lab=vdd}
+N 780 -120 800 -120 {lab=vdd}
+C {lab_pin.sym} 800 -120 0 1 {name=l34 sig_type=std_logic lab=vdd}
+N 780 -90 800 -90 {lab=vdd}
+C {lab_pin.sym} 800 -90 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -380 0 0 {name=MPOUT
 L=0.15
 W=2
