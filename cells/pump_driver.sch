@@ -122,7 +122,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {W 4u: turns the output PMOS off fast} 640 -400 0 0 0.2 0.2 {}
+T {W 4u: wg rises soon after x falls} 640 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=MNPON
 L=2.5
 W=0.42
@@ -137,7 +137,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L 2.5u: PMOS turns on over 1 ns} 640 -280 0 0 0.2 0.2 {}
+T {L 2.5u: wg falls as the output rises} 640 -280 0 0 0.2 0.2 {}
 N 580 -380 580 -320 {lab=x}
 N 580 -320 580 -260 {lab=x}
 N 540 -320 580 -320 {lab=x}
@@ -168,7 +168,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {L 1.5u: NMOS turns on over 1 ns} 640 -120 0 0 0.2 0.2 {}
+T {L 1.5u: fol rises as the output falls} 640 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 20 0 0 {name=MNOFF
 L=0.15
 W=1.5
@@ -183,7 +183,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W 1.5u: turns the output NMOS off fast} 640 0 0 0 0.2 0.2 {}
+T {W 1.5u: fol falls soon after x rises} 640 0 0 0 0.2 0.2 {}
 N 580 -100 580 -40 {lab=x}
 N 580 -40 580 20 {lab=x}
 N 540 -40 580 -40 {lab=x}
@@ -217,8 +217,8 @@ spiceprefix=X
 T {Wp 20u: 4.1 pF pump cap} 1040 -350 0 0 0.2 0.2 {}
 N 1020 -300 1040 -300 {lab=out}
 C {lab_pin.sym} 1040 -300 0 1 {name=l28 sig_type=std_logic lab=out}
-N 980 -330 960 -330 {lab=gp}
-C {lab_pin.sym} 960 -330 0 0 {name=l29 sig_type=std_logic lab=gp}
+N 980 -330 960 -330 {lab=go}
+C {lab_pin.sym} 960 -330 0 0 {name=l29 sig_type=std_logic lab=go}
 N 1020 -360 1040 -360 {lab=vdd}
 C {lab_pin.sym} 1040 -360 0 1 {name=l30 sig_type=std_logic lab=vdd}
 N 1020 -330 1040 -330 {lab=vdd}
@@ -240,8 +240,8 @@ spiceprefix=X
 T {Wn 8u: 4.1 pF pump cap} 1040 -200 0 0 0.2 0.2 {}
 N 1020 -210 1040 -210 {lab=out}
 C {lab_pin.sym} 1040 -210 0 1 {name=l32 sig_type=std_logic lab=out}
-N 980 -180 960 -180 {lab=gn}
-C {lab_pin.sym} 960 -180 0 0 {name=l33 sig_type=std_logic lab=gn}
+N 980 -180 960 -180 {lab=gno}
+C {lab_pin.sym} 960 -180 0 0 {name=l33 sig_type=std_logic lab=gno}
 N 1020 -150 1040 -150 {lab=vss}
 C {lab_pin.sym} 1040 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
 N 1020 -180 1040 -180 {lab=vss}
@@ -431,3 +431,281 @@ N 1720 50 1740 50 {lab=vss}
 C {lab_pin.sym} 1740 50 0 1 {name=l58 sig_type=std_logic lab=vss}
 N 1720 20 1740 20 {lab=vss}
 C {lab_pin.sym} 1740 20 0 1 {name=l59 sig_type=std_logic lab=vss}
+T {Output PMOS gate, held on until the NMOS conducts} 600 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 280 0 0 {name=MPGOX
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W 1u: off as x rises} 640 260 0 0 0.2 0.2 {}
+N 580 280 560 280 {lab=x}
+C {lab_pin.sym} 560 280 0 0 {name=l61 sig_type=std_logic lab=x}
+N 620 250 640 250 {lab=vdd}
+C {lab_pin.sym} 640 250 0 1 {name=l62 sig_type=std_logic lab=vdd}
+N 620 280 640 280 {lab=vdd}
+C {lab_pin.sym} 640 280 0 1 {name=l63 sig_type=std_logic lab=vdd}
+N 620 310 640 310 {lab=gos}
+C {lab_pin.sym} 640 310 0 1 {name=l64 sig_type=std_logic lab=gos}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MPGOK
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {gate kno: PMOS off once the NMOS conducts} 640 380 0 0 0.2 0.2 {}
+N 580 400 560 400 {lab=kno}
+C {lab_pin.sym} 560 400 0 0 {name=l65 sig_type=std_logic lab=kno}
+N 620 370 640 370 {lab=gos}
+C {lab_pin.sym} 640 370 0 1 {name=l66 sig_type=std_logic lab=gos}
+N 620 400 640 400 {lab=vdd}
+C {lab_pin.sym} 640 400 0 1 {name=l67 sig_type=std_logic lab=vdd}
+N 620 430 640 430 {lab=go}
+C {lab_pin.sym} 640 430 0 1 {name=l68 sig_type=std_logic lab=go}
+C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MNGO
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {L 2u, as MNPON: PMOS turns on over 1 ns} 640 500 0 0 0.2 0.2 {}
+N 580 520 560 520 {lab=x}
+C {lab_pin.sym} 560 520 0 0 {name=l69 sig_type=std_logic lab=x}
+N 620 490 640 490 {lab=go}
+C {lab_pin.sym} 640 490 0 1 {name=l70 sig_type=std_logic lab=go}
+N 620 520 640 520 {lab=vss}
+C {lab_pin.sym} 640 520 0 1 {name=l71 sig_type=std_logic lab=vss}
+N 620 550 640 550 {lab=vss}
+C {lab_pin.sym} 640 550 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MNGOD
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {L 1u dummy on gp: cancels the charge MNGO leaves on go} 640 620 0 0 0.2 0.2 {}
+N 580 640 560 640 {lab=gp}
+C {lab_pin.sym} 560 640 0 0 {name=l73 sig_type=std_logic lab=gp}
+N 620 610 640 610 {lab=go}
+C {lab_pin.sym} 640 610 0 1 {name=l74 sig_type=std_logic lab=go}
+N 620 640 640 640 {lab=vss}
+C {lab_pin.sym} 640 640 0 1 {name=l75 sig_type=std_logic lab=vss}
+N 620 670 640 670 {lab=go}
+C {lab_pin.sym} 640 670 0 1 {name=l76 sig_type=std_logic lab=go}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 280 0 0 {name=MPREP
+L=0.15
+W=17
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W 17u as MPOUT: gp keeps its load, wg its timing} 1040 260 0 0 0.2 0.2 {}
+N 980 280 960 280 {lab=gp}
+C {lab_pin.sym} 960 280 0 0 {name=l77 sig_type=std_logic lab=gp}
+N 1020 250 1040 250 {lab=vdd}
+C {lab_pin.sym} 1040 250 0 1 {name=l78 sig_type=std_logic lab=vdd}
+N 1020 280 1040 280 {lab=vdd}
+C {lab_pin.sym} 1040 280 0 1 {name=l79 sig_type=std_logic lab=vdd}
+N 1020 310 1040 310 {lab=vdd}
+C {lab_pin.sym} 1040 310 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {Output NMOS gate, held on until fol has fallen} 600 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 840 0 0 {name=MPGNO
+L=1.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {L 1.5u, as MPNON: NMOS turns on over 1 ns} 640 820 0 0 0.2 0.2 {}
+N 580 840 560 840 {lab=x}
+C {lab_pin.sym} 560 840 0 0 {name=l81 sig_type=std_logic lab=x}
+N 620 810 640 810 {lab=vdd}
+C {lab_pin.sym} 640 810 0 1 {name=l82 sig_type=std_logic lab=vdd}
+N 620 840 640 840 {lab=vdd}
+C {lab_pin.sym} 640 840 0 1 {name=l83 sig_type=std_logic lab=vdd}
+N 620 870 640 870 {lab=gno}
+C {lab_pin.sym} 640 870 0 1 {name=l84 sig_type=std_logic lab=gno}
+C {sky130_fd_pr/pfet_01v8.sym} 600 960 0 0 {name=MPGNOD
+L=0.75
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {L 0.75u dummy on gn: cancels the charge MPGNO leaves on gno} 640 940 0 0 0.2 0.2 {}
+N 580 960 560 960 {lab=gn}
+C {lab_pin.sym} 560 960 0 0 {name=l85 sig_type=std_logic lab=gn}
+N 620 930 640 930 {lab=gno}
+C {lab_pin.sym} 640 930 0 1 {name=l86 sig_type=std_logic lab=gno}
+N 620 960 640 960 {lab=vdd}
+C {lab_pin.sym} 640 960 0 1 {name=l87 sig_type=std_logic lab=vdd}
+N 620 990 640 990 {lab=gno}
+C {lab_pin.sym} 640 990 0 1 {name=l88 sig_type=std_logic lab=gno}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1080 0 0 {name=MNGNOX
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {min: off as x falls} 640 1060 0 0 0.2 0.2 {}
+N 580 1080 560 1080 {lab=x}
+C {lab_pin.sym} 560 1080 0 0 {name=l89 sig_type=std_logic lab=x}
+N 620 1050 640 1050 {lab=gno}
+C {lab_pin.sym} 640 1050 0 1 {name=l90 sig_type=std_logic lab=gno}
+N 620 1080 640 1080 {lab=vss}
+C {lab_pin.sym} 640 1080 0 1 {name=l91 sig_type=std_logic lab=vss}
+N 620 1110 640 1110 {lab=gnom}
+C {lab_pin.sym} 640 1110 0 1 {name=l92 sig_type=std_logic lab=gnom}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MNGNOK
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {gate kn: NMOS off once fol has fallen} 640 1180 0 0 0.2 0.2 {}
+N 580 1200 560 1200 {lab=kn}
+C {lab_pin.sym} 560 1200 0 0 {name=l93 sig_type=std_logic lab=kn}
+N 620 1170 640 1170 {lab=gnom}
+C {lab_pin.sym} 640 1170 0 1 {name=l94 sig_type=std_logic lab=gnom}
+N 620 1200 640 1200 {lab=vss}
+C {lab_pin.sym} 640 1200 0 1 {name=l95 sig_type=std_logic lab=vss}
+N 620 1230 640 1230 {lab=vss}
+C {lab_pin.sym} 640 1230 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 840 0 0 {name=MNREP
+L=0.15
+W=6
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W 6u, near MNOUT: gn keeps its load, fol its timing} 1040 820 0 0 0.2 0.2 {}
+N 980 840 960 840 {lab=gn}
+C {lab_pin.sym} 960 840 0 0 {name=l97 sig_type=std_logic lab=gn}
+N 1020 810 1040 810 {lab=vss}
+C {lab_pin.sym} 1040 810 0 1 {name=l98 sig_type=std_logic lab=vss}
+N 1020 840 1040 840 {lab=vss}
+C {lab_pin.sym} 1040 840 0 1 {name=l99 sig_type=std_logic lab=vss}
+N 1020 870 1040 870 {lab=vss}
+C {lab_pin.sym} 1040 870 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1080 0 0 {name=MPKNO
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {L 1u: kno falls as the NMOS starts to conduct} 1040 1060 0 0 0.2 0.2 {}
+N 980 1080 960 1080 {lab=gno}
+C {lab_pin.sym} 960 1080 0 0 {name=l101 sig_type=std_logic lab=gno}
+N 1020 1050 1040 1050 {lab=vdd}
+C {lab_pin.sym} 1040 1050 0 1 {name=l102 sig_type=std_logic lab=vdd}
+N 1020 1080 1040 1080 {lab=vdd}
+C {lab_pin.sym} 1040 1080 0 1 {name=l103 sig_type=std_logic lab=vdd}
+N 1020 1110 1040 1110 {lab=kno}
+C {lab_pin.sym} 1040 1110 0 1 {name=l104 sig_type=std_logic lab=kno}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MNKNO
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W 1u: low threshold} 1040 1180 0 0 0.2 0.2 {}
+N 980 1200 960 1200 {lab=gno}
+C {lab_pin.sym} 960 1200 0 0 {name=l105 sig_type=std_logic lab=gno}
+N 1020 1170 1040 1170 {lab=kno}
+C {lab_pin.sym} 1040 1170 0 1 {name=l106 sig_type=std_logic lab=kno}
+N 1020 1200 1040 1200 {lab=vss}
+C {lab_pin.sym} 1040 1200 0 1 {name=l107 sig_type=std_logic lab=vss}
+N 1020 1230 1040 1230 {lab=vss}
+C {lab_pin.sym} 1040 1230 0 1 {name=l108 sig_type=std_logic lab=vss}
