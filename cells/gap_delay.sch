@@ -65,7 +65,7 @@ N 20 -260 40 -260 {lab=vss}
 C {lab_pin.sym} 40 -260 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 350 -320 0 0 {name=R1
 W=0.35
-L=30
+L=36
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -75,7 +75,7 @@ N 350 -290 350 -260 {lab=d1}
 C {lab_pin.sym} 350 -260 0 1 {name=l8 sig_type=std_logic lab=d1}
 N 330 -320 310 -320 {lab=vss}
 C {lab_pin.sym} 310 -320 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {L 30u: gap after steps 3, 7} 380 -340 0 0 0.2 0.2 {}
+T {L 36u: gap after steps 3, 7} 380 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -320 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 600 -350 600 -380 {lab=d1}
 C {lab_pin.sym} 600 -380 0 1 {name=l10 sig_type=std_logic lab=d1}
@@ -175,9 +175,9 @@ C {lab_pin.sym} 1240 -230 0 1 {name=l22 sig_type=std_logic lab=vss}
 N 1220 -260 1240 -260 {lab=vss}
 C {lab_pin.sym} 1240 -260 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {Precharge, steps 4 to 5} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 120 0 0 {name=MPSRC2
-L=1
-W=0.42
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MPSRC2
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -186,12 +186,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-T {LVT L 1u: rise delay flat over corners} 40 100 0 0 0.2 0.2 {}
+T {W 0.84u, min L: R2 and C2 set Tpre} 40 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNSRC2
-L=2
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -204,7 +204,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L 2u: Ron offsets RC over corners} 40 220 0 0 0.2 0.2 {}
+T {min L: R2 and C2 set Tpre} 40 220 0 0 0.2 0.2 {}
 N -20 120 -20 180 {lab=p1}
 N -20 180 -20 240 {lab=p1}
 N -60 180 -20 180 {lab=p1}
@@ -223,7 +223,7 @@ N 20 240 40 240 {lab=vss}
 C {lab_pin.sym} 40 240 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 350 180 0 0 {name=R2
 W=0.35
-L=30
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -233,14 +233,15 @@ N 350 210 350 240 {lab=d2}
 C {lab_pin.sym} 350 240 0 1 {name=l31 sig_type=std_logic lab=d2}
 N 330 180 310 180 {lab=vss}
 C {lab_pin.sym} 310 180 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {L 30u: precharge time} 380 160 0 0 0.2 0.2 {}
+T {L 60u: Tpre 22 to 28 ns} 380 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 180 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 600 150 600 120 {lab=d2}
 C {lab_pin.sym} 600 120 0 1 {name=l33 sig_type=std_logic lab=d2}
 N 600 210 600 240 {lab=vss}
 C {lab_pin.sym} 600 240 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {16x16u: 25 ns at typical} 630 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 120 0 0 {name=MPTAP2
+T {16x16u: Tpre with R2} 630 160 0 0 0.2 0.2 {}
+T {Schmitt tap: sharp p2 from the slow ramp on d2} 880 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 60 0 0 {name=MPTAP2A
 L=0.15
 W=0.84
 nf=1
@@ -254,8 +255,108 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {Wp 2Wn: trip near vdd/2} 940 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MNTAP2
+T {W 0.84u: drives the p2 loads} 940 40 0 0 0.2 0.2 {}
+N 880 60 860 60 {lab=d2}
+C {lab_pin.sym} 860 60 0 0 {name=l101 sig_type=std_logic lab=d2}
+N 920 30 940 30 {lab=vdd}
+C {lab_pin.sym} 940 30 0 1 {name=l102 sig_type=std_logic lab=vdd}
+N 920 60 940 60 {lab=vdd}
+C {lab_pin.sym} 940 60 0 1 {name=l103 sig_type=std_logic lab=vdd}
+N 920 90 940 90 {lab=pm2}
+C {lab_pin.sym} 940 90 0 1 {name=l104 sig_type=std_logic lab=pm2}
+C {sky130_fd_pr/pfet_01v8.sym} 900 150 0 0 {name=MPTAP2B
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W 0.84u: drives the p2 loads} 940 130 0 0 0.2 0.2 {}
+N 880 150 860 150 {lab=d2}
+C {lab_pin.sym} 860 150 0 0 {name=l105 sig_type=std_logic lab=d2}
+N 920 120 940 120 {lab=pm2}
+C {lab_pin.sym} 940 120 0 1 {name=l106 sig_type=std_logic lab=pm2}
+N 920 150 940 150 {lab=vdd}
+C {lab_pin.sym} 940 150 0 1 {name=l107 sig_type=std_logic lab=vdd}
+N 920 180 940 180 {lab=p2}
+C {lab_pin.sym} 940 180 0 1 {name=l108 sig_type=std_logic lab=p2}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MNTAP2B
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W 0.84u: drives the p2 loads} 940 220 0 0 0.2 0.2 {}
+N 880 240 860 240 {lab=d2}
+C {lab_pin.sym} 860 240 0 0 {name=l109 sig_type=std_logic lab=d2}
+N 920 210 940 210 {lab=p2}
+C {lab_pin.sym} 940 210 0 1 {name=l110 sig_type=std_logic lab=p2}
+N 920 240 940 240 {lab=vss}
+C {lab_pin.sym} 940 240 0 1 {name=l111 sig_type=std_logic lab=vss}
+N 920 270 940 270 {lab=nm2}
+C {lab_pin.sym} 940 270 0 1 {name=l112 sig_type=std_logic lab=nm2}
+C {sky130_fd_pr/nfet_01v8.sym} 900 330 0 0 {name=MNTAP2A
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {W 0.84u: drives the p2 loads} 940 310 0 0 0.2 0.2 {}
+N 880 330 860 330 {lab=d2}
+C {lab_pin.sym} 860 330 0 0 {name=l113 sig_type=std_logic lab=d2}
+N 920 300 940 300 {lab=nm2}
+C {lab_pin.sym} 940 300 0 1 {name=l114 sig_type=std_logic lab=nm2}
+N 920 330 940 330 {lab=vss}
+C {lab_pin.sym} 940 330 0 1 {name=l115 sig_type=std_logic lab=vss}
+N 920 360 940 360 {lab=vss}
+C {lab_pin.sym} 940 360 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 60 0 0 {name=MPTAP2F
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {min: hysteresis} 1090 40 0 0 0.2 0.2 {}
+N 1030 60 1010 60 {lab=p2}
+C {lab_pin.sym} 1010 60 0 0 {name=l117 sig_type=std_logic lab=p2}
+N 1070 30 1090 30 {lab=pm2}
+C {lab_pin.sym} 1090 30 0 1 {name=l118 sig_type=std_logic lab=pm2}
+N 1070 60 1090 60 {lab=vdd}
+C {lab_pin.sym} 1090 60 0 1 {name=l119 sig_type=std_logic lab=vdd}
+N 1070 90 1090 90 {lab=vss}
+C {lab_pin.sym} 1090 90 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 330 0 0 {name=MNTAP2F
 L=0.15
 W=0.42
 nf=1
@@ -269,23 +370,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {Wp 2Wn: trip near vdd/2} 940 220 0 0 0.2 0.2 {}
-N 880 120 880 180 {lab=d2}
-N 880 180 880 240 {lab=d2}
-N 840 180 880 180 {lab=d2}
-C {lab_pin.sym} 840 180 0 0 {name=l35 sig_type=std_logic lab=d2}
-N 920 150 920 180 {lab=p2}
-N 920 180 920 210 {lab=p2}
-N 920 180 960 180 {lab=p2}
-C {lab_pin.sym} 960 180 0 1 {name=l36 sig_type=std_logic lab=p2}
-N 920 90 940 90 {lab=vdd}
-C {lab_pin.sym} 940 90 0 1 {name=l37 sig_type=std_logic lab=vdd}
-N 920 120 940 120 {lab=vdd}
-C {lab_pin.sym} 940 120 0 1 {name=l38 sig_type=std_logic lab=vdd}
-N 920 270 940 270 {lab=vss}
-C {lab_pin.sym} 940 270 0 1 {name=l39 sig_type=std_logic lab=vss}
-N 920 240 940 240 {lab=vss}
-C {lab_pin.sym} 940 240 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {min: hysteresis} 1090 310 0 0 0.2 0.2 {}
+N 1030 330 1010 330 {lab=p2}
+C {lab_pin.sym} 1010 330 0 0 {name=l121 sig_type=std_logic lab=p2}
+N 1070 300 1090 300 {lab=vdd}
+C {lab_pin.sym} 1090 300 0 1 {name=l122 sig_type=std_logic lab=vdd}
+N 1070 330 1090 330 {lab=vss}
+C {lab_pin.sym} 1090 330 0 1 {name=l123 sig_type=std_logic lab=vss}
+N 1070 360 1090 360 {lab=nm2}
+C {lab_pin.sym} 1090 360 0 1 {name=l124 sig_type=std_logic lab=nm2}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 120 0 0 {name=MPCMP2
 L=0.15
 W=0.42
