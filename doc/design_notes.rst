@@ -31,6 +31,53 @@ Short gaps at the slow corner
    has a long-L source inverter, which slows at slow and holds the gap above
    2 ns (clkgen block bench, slow).
 
+Pre-driver kicked past the rails
+   The clk1/clk2 pre-driver node y reached 2.43 V and -0.45 V on every
+   cycle at fast (2.28 V at typical, 2.09 V at slow), so the output devices
+   saw more than their rating. Its 0.42/3 pull-up was switched straight onto
+   y, which one gate loads, and dumped its channel charge there at each
+   turn-off. The long device now stays on with its gate at vss and limits
+   a minimum-length switch, the pull-down is minimum length, and a 0.6x1
+   PMOS gate on y sets the delay with the limiter. y stays within 35 mV of
+   the rails at fast and the fall delay is within 0.1 ns of the old one
+   (stress bench and scratch decks, all corners).
+
+Pump clocks floating in the split-drive dead time
+   clk3 and clk4 floated for about 1.5 ns at each edge, because the output
+   PMOS switched off at once and the NMOS came on late, or the other way
+   round. The follower clocks move inside that window and couple through
+   the pump node, so clk4 reached 2.17 V in steady pumping and -0.45 V at
+   the first edge from the idle state at fast (-0.35 V at typical). Each
+   output device now has its own gate node, held until the other device
+   conducts (kno for the PMOS, kn for the NMOS), and gate capacitors in
+   place of the moved output gates keep the follower clocks on time. clk4
+   stays within 10 mV of the rails in steady pumping at fast, the first
+   transfer from the idle state still pulls it 0.08 V below ground through
+   the on NMOS, and the supply current while pumping rises 3.4% (stress
+   bench, fast; scratch decks).
+
+Current-starved gate drivers did not track
+   The new output gate nodes were first pulled by a minimum switch in series
+   with an always-on long device, to keep switching charge off them. Tuned
+   at fast, the same sizes made clk4 rise 0.9 ns late at slow and left a
+   gap of 8.6 ns after steps 5 and 1, because the always-on device does not
+   slow down with its gate voltage as the switched one does. The nodes are
+   now driven by copies of the old switched devices, and a half-size dummy
+   device on the complementary signal cancels the charge each one leaves
+   behind (scratch decks, slow and fast).
+
+Precharge too short at slow, and unequal halves
+   The precharge time (clk1 or clk2 low) was 12.9 ns in one half and
+   23.4 ns in the other at slow, and 16.5 to 17.8 ns at typical and fast,
+   so a pump node kept 64 mV of its 0.49 V at slow and the shortest phase
+   pulse was under 20 ns. The LVT L 1 and L 2 source devices of the RC
+   stage switched late on the 1.4 ns edges of p1, and the plain tap
+   inverter gave p2 edges of 4.6 ns. The source is now a minimum-length
+   inverter, the resistor is 60 um, and a Schmitt trigger reads the RC
+   node. The precharge time is 21.7 to 24.0 ns at slow and 27.4 to 28.0 ns
+   at fast, a half cycle ends within 37.5 ns at fast, and a pump node keeps
+   under 22 mV (scratch decks, all corners).
+
 2. Level detector
 =================
 
