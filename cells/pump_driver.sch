@@ -479,7 +479,7 @@ C {lab_pin.sym} 640 400 0 1 {name=l67 sig_type=std_logic lab=vdd}
 N 620 430 640 430 {lab=go}
 C {lab_pin.sym} 640 430 0 1 {name=l68 sig_type=std_logic lab=go}
 C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MNGO
-L=2
+L=2.5
 W=0.42
 nf=1
 mult=1
@@ -492,7 +492,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L 2u, as MNPON: PMOS turns on over 1 ns} 640 500 0 0 0.2 0.2 {}
+T {L 2.5u, as MNPON: PMOS turns on over 1 ns} 640 500 0 0 0.2 0.2 {}
 N 580 520 560 520 {lab=x}
 C {lab_pin.sym} 560 520 0 0 {name=l69 sig_type=std_logic lab=x}
 N 620 490 640 490 {lab=go}
@@ -502,7 +502,7 @@ C {lab_pin.sym} 640 520 0 1 {name=l71 sig_type=std_logic lab=vss}
 N 620 550 640 550 {lab=vss}
 C {lab_pin.sym} 640 550 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=MNGOD
-L=1
+L=1.25
 W=0.42
 nf=1
 mult=1
@@ -515,7 +515,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L 1u dummy on gp: cancels the charge MNGO leaves on go} 640 620 0 0 0.2 0.2 {}
+T {L 1.25u dummy on gp: cancels the charge MNGO leaves on go} 640 620 0 0 0.2 0.2 {}
 N 580 640 560 640 {lab=gp}
 C {lab_pin.sym} 560 640 0 0 {name=l73 sig_type=std_logic lab=gp}
 N 620 610 640 610 {lab=go}
@@ -526,7 +526,7 @@ N 620 670 640 670 {lab=go}
 C {lab_pin.sym} 640 670 0 1 {name=l76 sig_type=std_logic lab=go}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 280 0 0 {name=MPREP
 L=0.15
-W=17
+W=14
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -538,7 +538,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {W 17u as MPOUT: gp keeps its load, wg its timing} 1040 260 0 0 0.2 0.2 {}
+T {W 14u: wg falls with the output rise, as before} 1040 260 0 0 0.2 0.2 {}
 N 980 280 960 280 {lab=gp}
 C {lab_pin.sym} 960 280 0 0 {name=l77 sig_type=std_logic lab=gp}
 N 1020 250 1040 250 {lab=vdd}

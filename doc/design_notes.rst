@@ -66,6 +66,16 @@ Current-starved gate drivers did not track
    device on the complementary signal cancels the charge each one leaves
    behind (scratch decks, slow and fast).
 
+n-well follower late after the output split
+   With the output gates split, the regulation run at fast read 398 mV of
+   forward bias from a pump node into its n-well (199 mV before), and the
+   supply run at typical 359 mV. The PMOS gate now carried only MPOUT, so
+   it fell ahead of gp, and clk4 rose 0.3 ns before wg fell to turn the
+   n-well follower on. The PMOS gate is now pulled down by an L 2.5 device
+   as gp is, and the gate capacitor standing in for MPOUT on gp is 14 um,
+   so wg falls with the output rise as it did before (scratch decks at
+   -0.5 V, typical, and at -1.0 V, slow and fast).
+
 Precharge too short at slow, and unequal halves
    The precharge time (clk1 or clk2 low) was 12.9 ns in one half and
    23.4 ns in the other at slow, and 16.5 to 17.8 ns at typical and fast,
