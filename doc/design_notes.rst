@@ -53,8 +53,8 @@ Pump clocks floating in the split-drive dead time
    place of the moved output gates keep the follower clocks on time. clk4
    stays within 10 mV of the rails in steady pumping at fast, the first
    transfer from the idle state still pulls it 0.08 V below ground through
-   the on NMOS, and the supply current while pumping rises 3.4% (stress
-   bench, fast; scratch decks).
+   the on NMOS, and the supply row reads 4.59 uA against 4.44 uA before
+   (stress bench, fast; supply bench, typical).
 
 Current-starved gate drivers did not track
    The new output gate nodes were first pulled by a minimum switch in series
@@ -87,6 +87,23 @@ Precharge too short at slow, and unequal halves
    node. The precharge time is 21.7 to 24.0 ns at slow and 27.4 to 28.0 ns
    at fast, a half cycle ends within 37.5 ns at fast, and a pump node keeps
    under 22 mV (scratch decks, all corners).
+
+Half cycles reported started and reversed
+   Whole-circuit runs of the release candidate at fast showed half cycles
+   reversed within 1 to 3.5 ns near det edges, and none at a 0.5 ns
+   maximum step. The circuit does not make them. With det placed within
+   1 fs of the sampler's decision at fast, the sampler resolves at most
+   1.6 ns after the clock edge and the toggle then runs one whole step or
+   none, because the sample is held for the whole clock phase and a half
+   cycle, once begun, runs from the RC chain. The edge sweep (128
+   placements, 0.1 ns steps where the sampler decides) shows no reversal at
+   any corner, at a 0.2 ns and at a 5 ns maximum step. The regulation run
+   at fast, 92 us at the benches' 5 ns maximum step, has no clock pulse
+   under 20 ns, and every latch node that switched within one step did so
+   with its enable on. The same run at 0.5 ns gives the same figures
+   (levels within 2.7 mV, ripple 48.0 and 47.9 mV, junctions 234 mV), so
+   the whole-circuit benches keep their 5 ns step (edge sweep bench and
+   regulation deck with the clocks saved, fast).
 
 2. Level detector
 =================
