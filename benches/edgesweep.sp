@@ -1,6 +1,6 @@
 * edgesweep -- det edges placed across clock edges of the clock generator
 * ---------------------------------------------------------------------------
-* edgesweep.sp -- clock generator alone, one det edge at each clock edge
+* edgesweep.sp -- clock generator alone, det edges at clock edges
 * ---------------------------------------------------------------------------
 .option num_threads=1
 .include $ROOT/spice/wires.spice
