@@ -201,6 +201,29 @@ N 720 10 740 10 {lab=vss}
 C {lab_pin.sym} 740 10 0 1 {name=l26 sig_type=std_logic lab=vss}
 N 720 -20 740 -20 {lab=vss}
 C {lab_pin.sym} 740 -20 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=MNCA
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {0.5/0.5u: holds mid_a within its rails} 740 100 0 0 0.2 0.2 {}
+N 720 90 740 90 {lab=vss}
+C {lab_pin.sym} 740 90 0 1 {name=l28 sig_type=std_logic lab=vss}
+N 680 120 660 120 {lab=mid_a}
+C {lab_pin.sym} 660 120 0 0 {name=l29 sig_type=std_logic lab=mid_a}
+N 720 150 740 150 {lab=vss}
+C {lab_pin.sym} 740 150 0 1 {name=l30 sig_type=std_logic lab=vss}
+N 720 120 740 120 {lab=vss}
+C {lab_pin.sym} 740 120 0 1 {name=l31 sig_type=std_logic lab=vss}
 T {Window B, open while clk high} 1200 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -380 0 0 {name=MPB1
 L=0.15
@@ -218,15 +241,15 @@ spiceprefix=X
 }
 T {min: sample B open while clk high} 1240 -400 0 0 0.2 0.2 {}
 N 1220 -410 1240 -410 {lab=vdd}
-C {lab_pin.sym} 1240 -410 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 -410 0 1 {name=l32 sig_type=std_logic lab=vdd}
 N 1180 -380 1160 -380 {lab=ck_b}
-C {lab_pin.sym} 1160 -380 0 0 {name=l29 sig_type=std_logic lab=ck_b}
+C {lab_pin.sym} 1160 -380 0 0 {name=l33 sig_type=std_logic lab=ck_b}
 N 1220 -380 1240 -380 {lab=vdd}
-C {lab_pin.sym} 1240 -380 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 -380 0 1 {name=l34 sig_type=std_logic lab=vdd}
 N 1220 -350 1220 -330 {lab=mid_b}
 N 1220 -330 1220 -310 {lab=mid_b}
 N 1220 -330 1250 -330 {lab=mid_b}
-C {lab_pin.sym} 1250 -330 0 1 {name=l31 sig_type=std_logic lab=mid_b}
+C {lab_pin.sym} 1250 -330 0 1 {name=l35 sig_type=std_logic lab=mid_b}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -280 0 0 {name=MPB2
 L=0.15
 W=0.42
@@ -243,11 +266,11 @@ spiceprefix=X
 }
 T {min: sample B open while clk high} 1240 -300 0 0 0.2 0.2 {}
 N 1180 -280 1160 -280 {lab=ckd_b}
-C {lab_pin.sym} 1160 -280 0 0 {name=l32 sig_type=std_logic lab=ckd_b}
+C {lab_pin.sym} 1160 -280 0 0 {name=l36 sig_type=std_logic lab=ckd_b}
 N 1220 -280 1240 -280 {lab=vdd}
-C {lab_pin.sym} 1240 -280 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 -280 0 1 {name=l37 sig_type=std_logic lab=vdd}
 N 1220 -250 1240 -250 {lab=en_b}
-C {lab_pin.sym} 1240 -250 0 1 {name=l34 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1240 -250 0 1 {name=l38 sig_type=std_logic lab=en_b}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=MNB1
 L=0.15
 W=0.42
@@ -264,13 +287,13 @@ spiceprefix=X
 }
 T {min: sample B open while clk high} 1240 -160 0 0 0.2 0.2 {}
 N 1220 -170 1240 -170 {lab=en_b}
-C {lab_pin.sym} 1240 -170 0 1 {name=l35 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1240 -170 0 1 {name=l39 sig_type=std_logic lab=en_b}
 N 1180 -140 1160 -140 {lab=ck_b}
-C {lab_pin.sym} 1160 -140 0 0 {name=l36 sig_type=std_logic lab=ck_b}
+C {lab_pin.sym} 1160 -140 0 0 {name=l40 sig_type=std_logic lab=ck_b}
 N 1220 -110 1240 -110 {lab=vss}
-C {lab_pin.sym} 1240 -110 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 -110 0 1 {name=l41 sig_type=std_logic lab=vss}
 N 1220 -140 1240 -140 {lab=vss}
-C {lab_pin.sym} 1240 -140 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 -140 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -20 0 0 {name=MNB2
 L=0.15
 W=0.42
@@ -287,10 +310,33 @@ spiceprefix=X
 }
 T {min: sample B open while clk high} 1240 -40 0 0 0.2 0.2 {}
 N 1220 -50 1240 -50 {lab=en_b}
-C {lab_pin.sym} 1240 -50 0 1 {name=l39 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1240 -50 0 1 {name=l43 sig_type=std_logic lab=en_b}
 N 1180 -20 1160 -20 {lab=ckd_b}
-C {lab_pin.sym} 1160 -20 0 0 {name=l40 sig_type=std_logic lab=ckd_b}
+C {lab_pin.sym} 1160 -20 0 0 {name=l44 sig_type=std_logic lab=ckd_b}
 N 1220 10 1240 10 {lab=vss}
-C {lab_pin.sym} 1240 10 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 10 0 1 {name=l45 sig_type=std_logic lab=vss}
 N 1220 -20 1240 -20 {lab=vss}
-C {lab_pin.sym} 1240 -20 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 -20 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=MNCB
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {0.5/0.5u: holds mid_b within its rails} 1240 100 0 0 0.2 0.2 {}
+N 1220 90 1240 90 {lab=vss}
+C {lab_pin.sym} 1240 90 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 1180 120 1160 120 {lab=mid_b}
+C {lab_pin.sym} 1160 120 0 0 {name=l48 sig_type=std_logic lab=mid_b}
+N 1220 150 1240 150 {lab=vss}
+C {lab_pin.sym} 1240 150 0 1 {name=l49 sig_type=std_logic lab=vss}
+N 1220 120 1240 120 {lab=vss}
+C {lab_pin.sym} 1240 120 0 1 {name=l50 sig_type=std_logic lab=vss}

@@ -243,3 +243,26 @@ N 920 -230 940 -230 {lab=vss}
 C {lab_pin.sym} 940 -230 0 1 {name=l26 sig_type=std_logic lab=vss}
 N 920 -260 940 -260 {lab=vss}
 C {lab_pin.sym} 940 -260 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -380 0 0 {name=MPCMID
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {0.5/0.5u: holds mid within its rails} 1340 -400 0 0 0.2 0.2 {}
+N 1320 -350 1340 -350 {lab=vdd}
+C {lab_pin.sym} 1340 -350 0 1 {name=l901 sig_type=std_logic lab=vdd}
+N 1280 -380 1260 -380 {lab=mid}
+C {lab_pin.sym} 1260 -380 0 0 {name=l902 sig_type=std_logic lab=mid}
+N 1320 -410 1340 -410 {lab=vdd}
+C {lab_pin.sym} 1340 -410 0 1 {name=l903 sig_type=std_logic lab=vdd}
+N 1320 -380 1340 -380 {lab=vdd}
+C {lab_pin.sym} 1340 -380 0 1 {name=l904 sig_type=std_logic lab=vdd}

@@ -200,6 +200,75 @@ N 270 100 290 100 {lab=vss}
 C {lab_pin.sym} 290 100 0 1 {name=l29 sig_type=std_logic lab=vss}
 N 270 130 290 130 {lab=vss}
 C {lab_pin.sym} 290 130 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MNCX
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {0.5/0.5u: holds xmid within its rails} 40 260 0 0 0.2 0.2 {}
+N 20 250 40 250 {lab=vss}
+C {lab_pin.sym} 40 250 0 1 {name=l31 sig_type=std_logic lab=vss}
+N -20 280 -40 280 {lab=xmid}
+C {lab_pin.sym} -40 280 0 0 {name=l32 sig_type=std_logic lab=xmid}
+N 20 310 40 310 {lab=vss}
+C {lab_pin.sym} 40 310 0 1 {name=l33 sig_type=std_logic lab=vss}
+N 20 280 40 280 {lab=vss}
+C {lab_pin.sym} 40 280 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 430 0 0 {name=MPCN1
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {2/0.5u: holds n1 within its rails} 40 410 0 0 0.2 0.2 {}
+N 20 460 40 460 {lab=vdd}
+C {lab_pin.sym} 40 460 0 1 {name=l35 sig_type=std_logic lab=vdd}
+N -20 430 -40 430 {lab=n1}
+C {lab_pin.sym} -40 430 0 0 {name=l36 sig_type=std_logic lab=n1}
+N 20 400 40 400 {lab=vdd}
+C {lab_pin.sym} 40 400 0 1 {name=l37 sig_type=std_logic lab=vdd}
+N 20 430 40 430 {lab=vdd}
+C {lab_pin.sym} 40 430 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 250 430 0 0 {name=MPCN2
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {2/0.5u: holds n2 within its rails} 290 410 0 0 0.2 0.2 {}
+N 270 460 290 460 {lab=vdd}
+C {lab_pin.sym} 290 460 0 1 {name=l39 sig_type=std_logic lab=vdd}
+N 230 430 210 430 {lab=n2}
+C {lab_pin.sym} 210 430 0 0 {name=l40 sig_type=std_logic lab=n2}
+N 270 400 290 400 {lab=vdd}
+C {lab_pin.sym} 290 400 0 1 {name=l41 sig_type=std_logic lab=vdd}
+N 270 430 290 430 {lab=vdd}
+C {lab_pin.sym} 290 430 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {Buffers} 700 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -380 0 0 {name=MPPB
 L=0.15
@@ -234,19 +303,19 @@ T {min: gate load only} 740 -280 0 0 0.2 0.2 {}
 N 680 -380 680 -320 {lab=phase}
 N 680 -320 680 -260 {lab=phase}
 N 640 -320 680 -320 {lab=phase}
-C {lab_pin.sym} 640 -320 0 0 {name=l31 sig_type=std_logic lab=phase}
+C {lab_pin.sym} 640 -320 0 0 {name=l43 sig_type=std_logic lab=phase}
 N 720 -350 720 -320 {lab=p_b}
 N 720 -320 720 -290 {lab=p_b}
 N 720 -320 760 -320 {lab=p_b}
-C {lab_pin.sym} 760 -320 0 1 {name=l32 sig_type=std_logic lab=p_b}
+C {lab_pin.sym} 760 -320 0 1 {name=l44 sig_type=std_logic lab=p_b}
 N 720 -410 740 -410 {lab=vdd}
-C {lab_pin.sym} 740 -410 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -410 0 1 {name=l45 sig_type=std_logic lab=vdd}
 N 720 -380 740 -380 {lab=vdd}
-C {lab_pin.sym} 740 -380 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -380 0 1 {name=l46 sig_type=std_logic lab=vdd}
 N 720 -230 740 -230 {lab=vss}
-C {lab_pin.sym} 740 -230 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 -230 0 1 {name=l47 sig_type=std_logic lab=vss}
 N 720 -260 740 -260 {lab=vss}
-C {lab_pin.sym} 740 -260 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 -260 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -380 0 0 {name=MPP
 L=0.15
 W=0.42
@@ -280,16 +349,16 @@ T {min: gate load only} 1040 -280 0 0 0.2 0.2 {}
 N 980 -380 980 -320 {lab=p_b}
 N 980 -320 980 -260 {lab=p_b}
 N 940 -320 980 -320 {lab=p_b}
-C {lab_pin.sym} 940 -320 0 0 {name=l37 sig_type=std_logic lab=p_b}
+C {lab_pin.sym} 940 -320 0 0 {name=l49 sig_type=std_logic lab=p_b}
 N 1020 -350 1020 -320 {lab=p}
 N 1020 -320 1020 -290 {lab=p}
 N 1020 -320 1060 -320 {lab=p}
-C {lab_pin.sym} 1060 -320 0 1 {name=l38 sig_type=std_logic lab=p}
+C {lab_pin.sym} 1060 -320 0 1 {name=l50 sig_type=std_logic lab=p}
 N 1020 -410 1040 -410 {lab=vdd}
-C {lab_pin.sym} 1040 -410 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 -410 0 1 {name=l51 sig_type=std_logic lab=vdd}
 N 1020 -380 1040 -380 {lab=vdd}
-C {lab_pin.sym} 1040 -380 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 -380 0 1 {name=l52 sig_type=std_logic lab=vdd}
 N 1020 -230 1040 -230 {lab=vss}
-C {lab_pin.sym} 1040 -230 0 1 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 -230 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 1020 -260 1040 -260 {lab=vss}
-C {lab_pin.sym} 1040 -260 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1040 -260 0 1 {name=l54 sig_type=std_logic lab=vss}

@@ -709,3 +709,72 @@ N 1020 1200 1040 1200 {lab=vss}
 C {lab_pin.sym} 1040 1200 0 1 {name=l107 sig_type=std_logic lab=vss}
 N 1020 1230 1040 1230 {lab=vss}
 C {lab_pin.sym} 1040 1230 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -380 0 0 {name=MNCMID
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {0.5/0.5u: holds mid within its rails} 2140 -400 0 0 0.2 0.2 {}
+N 2120 -410 2140 -410 {lab=vss}
+C {lab_pin.sym} 2140 -410 0 1 {name=l901 sig_type=std_logic lab=vss}
+N 2080 -380 2060 -380 {lab=mid}
+C {lab_pin.sym} 2060 -380 0 0 {name=l902 sig_type=std_logic lab=mid}
+N 2120 -350 2140 -350 {lab=vss}
+C {lab_pin.sym} 2140 -350 0 1 {name=l903 sig_type=std_logic lab=vss}
+N 2120 -380 2140 -380 {lab=vss}
+C {lab_pin.sym} 2140 -380 0 1 {name=l904 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -230 0 0 {name=MNCGOS
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {0.5/0.5u: holds gos within its rails} 2140 -250 0 0 0.2 0.2 {}
+N 2120 -260 2140 -260 {lab=vss}
+C {lab_pin.sym} 2140 -260 0 1 {name=l905 sig_type=std_logic lab=vss}
+N 2080 -230 2060 -230 {lab=gos}
+C {lab_pin.sym} 2060 -230 0 0 {name=l906 sig_type=std_logic lab=gos}
+N 2120 -200 2140 -200 {lab=vss}
+C {lab_pin.sym} 2140 -200 0 1 {name=l907 sig_type=std_logic lab=vss}
+N 2120 -230 2140 -230 {lab=vss}
+C {lab_pin.sym} 2140 -230 0 1 {name=l908 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -80 0 0 {name=MPCGNOM
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {0.5/0.5u: holds gnom within its rails} 2140 -100 0 0 0.2 0.2 {}
+N 2120 -50 2140 -50 {lab=vdd}
+C {lab_pin.sym} 2140 -50 0 1 {name=l909 sig_type=std_logic lab=vdd}
+N 2080 -80 2060 -80 {lab=gnom}
+C {lab_pin.sym} 2060 -80 0 0 {name=l910 sig_type=std_logic lab=gnom}
+N 2120 -110 2140 -110 {lab=vdd}
+C {lab_pin.sym} 2140 -110 0 1 {name=l911 sig_type=std_logic lab=vdd}
+N 2120 -80 2140 -80 {lab=vdd}
+C {lab_pin.sym} 2140 -80 0 1 {name=l912 sig_type=std_logic lab=vdd}
