@@ -69,6 +69,19 @@ proc first_burst_done {times det threshold} {
     return [expr {[lindex $edges 0] + 1e-6}]
 }
 
+# Worst junction from the first rising edge of the bench clock
+#   For benches that start from an .ic of a stopped or idle state. The pair
+#   and time of the worst sample are printed beside the figure.
+proc junctions_from_first_edge {record pump wells} {
+    set times [wave::column $record time]
+    set half  [expr {[lindex [wave::column $record v(vdd)] end] / 2.0}]
+    set edge  [cycles::first_after $times [wave::column $record v(clk)] $half rise 0]
+    set worst [junction::worst $record [pump_junctions $pump $wells] $edge [lindex $times end]]
+    lassign [dict get $worst at] anode cathode time
+    puts "worst junction: $anode over $cathode at [format %.2f [expr {1e6 * $time}]] us"
+    return [dict get $worst mv]
+}
+
 # ---------------------------------------------------------------------------
 # Bias settling
 # ---------------------------------------------------------------------------

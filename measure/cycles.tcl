@@ -140,3 +140,22 @@ proc cycles::window {times marker index} {
     }
     return $best
 }
+
+# Mean of y over the whole cycles of gate in the last span, with its drift
+#   The drift is that mean less the mean over the span before it. A level
+#   that moves by more than tolerance between the two has not settled, and
+#   is an error rather than a figure.
+proc cycles::settled_mean {times values gate threshold span tolerance} {
+    set end   [lindex $times end]
+    set split [expr {$end - $span}]
+    if {$split - $span < [lindex $times 0]} {
+        error "record shorter than two spans of [format %.2f [expr {1e6 * $span}]] us"
+    }
+    set late  [cycles::whole_mean $times $values $gate $threshold $split $end]
+    set early [cycles::whole_mean $times $values $gate $threshold [expr {$split - $span}] $split]
+    set drift [expr {[dict get $late mean] - [dict get $early mean]}]
+    if {abs($drift) > $tolerance} {
+        error "level still moving by [format %.2f [expr {1e3 * $drift}]] mV from one span to the next"
+    }
+    return [dict create mean [dict get $late mean] drift $drift]
+}

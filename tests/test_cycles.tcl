@@ -80,3 +80,29 @@ check window_to {lindex [cycles::window $mt $marks 2] 1} 7 0
 check window_step {lindex [cycles::window $mt $marks 1] 1} 4 0
 check window_last {lindex [cycles::window $mt $marks 4] 0} 10 0
 check_error window_none {cycles::window $mt $marks 3} "*no window*"
+
+# Settled level of an exponential approach under a 10 MHz gate
+#   VBB approaches its final value with a 1 us time constant; after 20 us
+#   the last two 2 us spans agree. With a 10 us time constant it still
+#   moves and must fail.
+proc approach {final start tau length} {
+    set times {}
+    set values {}
+    set gate {}
+    for {set k 0} {$k * 5e-9 <= $length + 1e-15} {incr k} {
+        set t [expr {$k * 5e-9}]
+        lappend times $t
+        lappend values [expr {$final + ($start - $final) * exp(-$t / $tau)}]
+        lappend gate [expr {fmod($t, 100e-9) < 50e-9 ? 1.0 : 0.0}]
+    }
+    return [list $times $values $gate]
+}
+lassign [approach -1.6 -1.2 1e-6 20e-6] times values gate
+check settled_level {dict get [cycles::settled_mean $times $values $gate 0.5 2e-6 1e-3] mean} -1.6 1e-4
+check settled_drift {dict get [cycles::settled_mean $times $values $gate 0.5 2e-6 1e-3] drift} 0.0 1e-6
+lassign [approach 0.8 0.0 1e-6 20e-6] times values gate
+check settled_positive {dict get [cycles::settled_mean $times $values $gate 0.5 2e-6 1e-3] mean} 0.8 1e-4
+lassign [approach -1.6 -1.2 10e-6 20e-6] times values gate
+check_error settled_moving {cycles::settled_mean $times $values $gate 0.5 2e-6 1e-3} "*still moving*"
+check_error settled_no_gate {cycles::settled_mean $times $values [lrepeat [llength $times] 0.0] 0.5 2e-6 1e-3} "*whole cycles*"
+check_error settled_too_long {cycles::settled_mean $times $values $gate 0.5 15e-6 1e-3} "*shorter than two spans*"

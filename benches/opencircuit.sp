@@ -1,0 +1,60 @@
+* opencircuit -- clock generator and pump core free-running into 200 pF alone
+* ---------------------------------------------------------------------------
+* opencircuit.sp -- open-circuit level and junctions below -1.4 V
+* ---------------------------------------------------------------------------
+.option num_threads=1
+.include $ROOT/spice/wires.spice
+.include $ROOT/spice/wells.spice
+.include $ROOT/spice/clkgen.spice
+
+* VBB starts part of the way down, so the run spends its time near the
+* open-circuit level; vjudge is the level below which junctions are judged.
+.param vstart={-0.65 * vdd}
+.param vjudge=-1.4
+.param tstop=12u
+
+* ---------------------------------------------------------------------------
+* Supply and inputs
+* ---------------------------------------------------------------------------
+vdd     vdd    0      {vdd}
+vclksrc clks   0      pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk    clks   clk    1k
+rdet    vdd    det    1k
+vjudge  judge  0      {vjudge}
+
+* ---------------------------------------------------------------------------
+* Pump into the well capacitance alone
+* ---------------------------------------------------------------------------
+xclkgen clk det clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vdd 0 clkgen
+xpump   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd 0
++       pwell_a pwell_b nwell_a nwell_b                pump_core
+xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
+xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
+cwell   vbb    0      200p
+
+.ic v(vbb)={vstart} v(pwell_a)={vstart} v(pwell_b)={vstart}
++   v(nwell_a)=0 v(nwell_b)=0
++   v(xpump.pump_a)=0 v(xpump.pump_b)={vstart}
++   v(xclkgen.qa)=0 v(xclkgen.qb)=0 v(xclkgen.xphase.phase)=0
++   v(xclkgen.xtogglea.m1)={vdd} v(xclkgen.xtoggleb.m1)={vdd}
++   v(xclkgen.xsamplea.s)=0 v(xclkgen.xsamplea.s_b)={vdd}
++   v(xclkgen.xsampleb.s)=0 v(xclkgen.xsampleb.s_b)={vdd}
+
+.save v(vdd) v(vbb) v(clk) v(judge)
++ v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
++ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
+.tran 1n {tstop} 0 2n
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata opencircuit.txt v(vbb) v(vdd) v(clk) v(judge)
++ v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
++ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
+.endc
+.end
