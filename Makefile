@@ -218,6 +218,34 @@ clock-absent: netlist layout flow
 	signoff sim records/records.toml clockabsent --corner typical \
 	    --at iload=0,1 -j 1 --out build/records/clockabsent
 
+# ---------------------------------------------------------------------------
+# Long clock stop
+# ---------------------------------------------------------------------------
+# Clock generator and pump core at the fast corner with VBB held at -1.0 V,
+# the bench clock stopped for 300 ms and restarted. The figures and the
+# command go to doc/records/longstop_fast.txt. The run takes about a minute,
+# because the clock is flat through the stop. LONGSTOP_FLAGS=--schematic
+# simulates the pump core's schematic in place of its layout.
+
+.PHONY: longstop
+
+LONGSTOP_FLAGS ?=
+LONGSTOP_CORE  := $(if $(findstring --schematic,$(LONGSTOP_FLAGS)),schematic,extracted)
+
+longstop: netlist layout
+	@mkdir -p build/records doc/records
+	signoff sim records/records.toml longstop --corner fast -j 1 $(LONGSTOP_FLAGS) \
+	    --out build/records/longstop | tee build/records/longstop.log
+	@grep -q "^longstop fast:" build/records/longstop.log \
+	    || { echo "longstop: the run failed"; exit 1; }
+	@{ echo "Long clock-stop record"; \
+	   echo "Source: clock generator and pump core as transistors, $(LONGSTOP_CORE) pump core"; \
+	   echo "Command: make longstop$(if $(LONGSTOP_FLAGS), LONGSTOP_FLAGS=$(LONGSTOP_FLAGS)) (commit $$(git log -1 --format=%h))"; \
+	   echo "Conditions: fast corner, VBB held at -1.0 V, det high, bench clock stopped low for 300 ms"; \
+	   echo; cat build/records/longstop/spec/longstop/fast/post.log; \
+	 } > doc/records/longstop_fast.txt
+	@cat doc/records/longstop_fast.txt
+
 include crossed/crossed.mk
 
 # ---------------------------------------------------------------------------

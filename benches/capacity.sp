@@ -28,7 +28,7 @@ vwell   vbb    0      {vhold}
 
 .save v(vdd) i(vwell) i(vdd) v(vbb)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .tran 1n 3u 0 2n
 
@@ -40,7 +40,7 @@ set wr_vecnames
 option numdgt=7
 wrdata capacity.txt v(vbb) v(vdd) i(vwell) i(vdd)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .endc
 .end

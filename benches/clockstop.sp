@@ -33,7 +33,7 @@ vwell   vbb    0      {vhold}
 
 .save v(vdd) v(vbb) v(run)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .tran 1n 25u 0 2n
 
@@ -45,7 +45,7 @@ set wr_vecnames
 option numdgt=7
 wrdata clockstop.txt v(vbb) v(vdd) v(run)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .endc
 .end

@@ -31,13 +31,11 @@ bload   0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 * ---------------------------------------------------------------------------
 * Idle zero state
 * ---------------------------------------------------------------------------
-* Every boosted node, pump node and well at 0 V, and both toggles of the
-* clock generator cleared, so the drivers stand where a long idle leaves
-* them.
+* Every boosted node, pump node and well at 0 V, and the clock generator
+* parked.
 .ic v(vbb)=0 v(pwell_a)=0 v(pwell_b)=0 v(nwell_a)=0 v(nwell_b)=0
 +   v(xpump.pump_a)=0 v(xpump.pump_b)=0
-+   v(xpump.gate_a)=0 v(xpump.gate_b)=0 v(xpump.fol_a)=0 v(xpump.fol_b)=0
-+   v(xpump.wg_a)=0 v(xpump.wg_b)=0
++   v(xpump.gate_a)=0 v(xpump.gate_b)=0 v(xpump.wg_a)=0 v(xpump.wg_b)=0
 +   v(xclkgen.qa)=0 v(xclkgen.qb)=0 v(xclkgen.xphase.phase)=0
 +   v(xclkgen.xtogglea.m1)={vdd} v(xclkgen.xtoggleb.m1)={vdd}
 +   v(xclkgen.xsamplea.s)=0 v(xclkgen.xsamplea.s_b)={vdd}
@@ -45,7 +43,7 @@ bload   0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 
 .save v(vdd) v(vbb) v(clk)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .tran 1n 3u 0 2n
 
@@ -57,7 +55,7 @@ set wr_vecnames
 option numdgt=7
 wrdata firstburst.txt v(vbb) v(vdd) v(clk)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .endc
 .end

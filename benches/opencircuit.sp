@@ -7,10 +7,10 @@
 .include $ROOT/spice/wells.spice
 .include $ROOT/spice/clkgen.spice
 
-* VBB starts part of the way down, so the run spends its time near the
-* open-circuit level; vjudge is the level below which junctions are judged.
-.param vstart={-0.65 * vdd}
-.param vjudge=-1.4
+* VBB starts at 0.85 VDD, short of the open-circuit level (about 0.94 VDD
+* at 1.8 V), so the run spends its time near that level; at 1.8 V the whole
+* run lies below -1.4 V.
+.param vstart={-0.85 * vdd}
 .param tstop=12u
 
 * ---------------------------------------------------------------------------
@@ -20,7 +20,6 @@ vdd     vdd    0      {vdd}
 vclksrc clks   0      pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk    clks   clk    1k
 rdet    vdd    det    1k
-vjudge  judge  0      {vjudge}
 
 * ---------------------------------------------------------------------------
 * Pump into the well capacitance alone
@@ -34,15 +33,16 @@ cwell   vbb    0      200p
 
 .ic v(vbb)={vstart} v(pwell_a)={vstart} v(pwell_b)={vstart}
 +   v(nwell_a)=0 v(nwell_b)=0
-+   v(xpump.pump_a)=0 v(xpump.pump_b)={vstart}
++   v(xpump.pump_a)={vstart} v(xpump.pump_b)={vstart}
++   v(xpump.gate_a)=0 v(xpump.gate_b)=0 v(xpump.wg_a)=0 v(xpump.wg_b)=0
 +   v(xclkgen.qa)=0 v(xclkgen.qb)=0 v(xclkgen.xphase.phase)=0
 +   v(xclkgen.xtogglea.m1)={vdd} v(xclkgen.xtoggleb.m1)={vdd}
 +   v(xclkgen.xsamplea.s)=0 v(xclkgen.xsamplea.s_b)={vdd}
 +   v(xclkgen.xsampleb.s)=0 v(xclkgen.xsampleb.s_b)={vdd}
 
-.save v(vdd) v(vbb) v(clk) v(judge)
+.save v(vdd) v(vbb) v(clk)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .tran 1n {tstop} 0 2n
 
@@ -52,9 +52,9 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata opencircuit.txt v(vbb) v(vdd) v(clk) v(judge)
+wrdata opencircuit.txt v(vbb) v(vdd) v(clk)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .endc
 .end

@@ -19,13 +19,7 @@ figure level_fraction %.4f {
     expr {-[dict get [cycles::settled_mean $times $vbb $clock $half 2e-6 2e-3] mean] / $supply}
 }
 
-# Junctions from the first clock edge after VBB has passed the judging level
+# Junctions from the first clock edge, over the whole run
 figure junction_forward_mv %.0f {
-    set level [lindex [wave::column $record v(judge)] end]
-    set below [cycles::first_after $times $vbb $level fall 0]
-    set edge  [cycles::first_after $times $clock $half rise $below]
-    set worst [junction::worst $record [pump_junctions xpump ""] $edge [lindex $times end]]
-    lassign [dict get $worst at] anode cathode time
-    puts "worst junction: $anode over $cathode at [format %.2f [expr {1e6 * $time}]] us"
-    dict get $worst mv
+    junctions_from_first_edge $record xpump ""
 }

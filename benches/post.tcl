@@ -38,7 +38,8 @@ proc figure {name format script} {
 # Pump junctions that must not be forward-biased
 #   Transfer p-wells against their pump node, VBB and the deep n-well;
 #   precharge n-wells against their pump node and the substrate; the
-#   boosted gate nodes against the n-well at vss of their clamp pairs.
+#   boosted gate and wg nodes against the n-well at vss of their clamp
+#   pairs.
 #   pump is the pump core's instance path, wells the prefix of the well
 #   nets, which are ports of the core.
 proc pump_junctions {pump wells} {
@@ -50,7 +51,6 @@ proc pump_junctions {pump wells} {
         lappend pairs [list v($pump.pump_$half) v(${wells}nwell_$half)]
         lappend pairs [list 0 v(${wells}nwell_$half)]
         lappend pairs [list v($pump.gate_$half) 0]
-        lappend pairs [list v($pump.fol_$half) 0]
         lappend pairs [list v($pump.wg_$half) 0]
     }
     return $pairs

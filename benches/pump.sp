@@ -10,11 +10,11 @@
 * ---------------------------------------------------------------------------
 * One 100 ns cycle in the order of the clock generator: clk1 rises at 0,
 * clk3 falls at 3 ns, clk4 rises at 6 ns, clk2 falls at 9 ns, and the
-* same with a and b exchanged from 50 ns. The follower clocks keep their
-* order around the pump edges: clk5 and clk6 rise with the pump node's
-* fall and fall 0.5 ns ahead of its rise; clk7 and clk8 rise 0.5 ns ahead
-* of the fall and fall with the rise. Edges are 1 ns, through 100 Ohm for
-* the pump phases and 500 Ohm for the others, as from the clock generator.
+* same with a and b exchanged from 50 ns. clk7 and clk8 rise 0.5 ns ahead
+* of the pump node's fall and fall with its rise; clk5 and clk6 connect to
+* nothing in the core and are driven only as the clock generator drives
+* them. Edges are 1 ns, through 100 Ohm for the pump phases and 500 Ohm for
+* the others, as from the clock generator.
 vph1  s1  0  pulse(0 {vdd} 0     1n 1n 58n 100n)
 vph2  s2  0  pulse({vdd} 0 9n    1n 1n 40n 100n)
 vph3  s3  0  pulse({vdd} 0 3n    1n 1n 53n 100n)
@@ -43,7 +43,7 @@ vwell   vbb    0      -1.0
 
 .save v(vdd) i(vwell) v(vbb)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .tran 1n 3u 0 2n
 
@@ -55,7 +55,7 @@ set wr_vecnames
 option numdgt=7
 wrdata pump.txt v(vbb) v(vdd) i(vwell)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .endc
 .end

@@ -31,14 +31,13 @@ bload   0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 * ---------------------------------------------------------------------------
 * State after a long stop
 * ---------------------------------------------------------------------------
-* The boosted nodes have leaked to ground, VBB and the p-wells hold their
-* level, the precharged pump node stands at 0 V and the other at VBB
-* (the 300 ms clock-stop record at fast ends in this state).
+* The boosted nodes rest at 0 V, VBB and the p-wells hold their level, and
+* the pump node that waited below VBB has drained into VBB, where the other
+* already stands. The 300 ms clock-stop record at fast ends in this state.
 .ic v(vbb)={vhold} v(pwell_a)={vhold} v(pwell_b)={vhold}
 +   v(nwell_a)=0 v(nwell_b)=0
-+   v(xpump.pump_a)=0 v(xpump.pump_b)={vhold}
-+   v(xpump.gate_a)=0 v(xpump.gate_b)=0 v(xpump.fol_a)=0 v(xpump.fol_b)=0
-+   v(xpump.wg_a)=0 v(xpump.wg_b)=0
++   v(xpump.pump_a)={vhold} v(xpump.pump_b)={vhold}
++   v(xpump.gate_a)=0 v(xpump.gate_b)=0 v(xpump.wg_a)=0 v(xpump.wg_b)=0
 +   v(xclkgen.qa)=0 v(xclkgen.qb)=0 v(xclkgen.xphase.phase)=0
 +   v(xclkgen.xtogglea.m1)={vdd} v(xclkgen.xtoggleb.m1)={vdd}
 +   v(xclkgen.xsamplea.s)=0 v(xclkgen.xsamplea.s_b)={vdd}
@@ -46,7 +45,7 @@ bload   0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 
 .save v(vdd) v(vbb) v(clk)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .tran 1n 3u 0 2n
 
@@ -58,7 +57,7 @@ set wr_vecnames
 option numdgt=7
 wrdata restart.txt v(vbb) v(vdd) v(clk)
 + v(xpump.pump_a) v(xpump.pump_b) v(xpump.gate_a) v(xpump.gate_b)
-+ v(xpump.fol_a) v(xpump.fol_b) v(xpump.wg_a) v(xpump.wg_b)
++ v(xpump.wg_a) v(xpump.wg_b)
 + v(pwell_a) v(pwell_b) v(nwell_a) v(nwell_b)
 .endc
 .end

@@ -30,15 +30,12 @@ xtop     vdd 0 vbb vref clk range det tonwell_analog
 * ---------------------------------------------------------------------------
 * State after a 20 us stop
 * ---------------------------------------------------------------------------
-* The divider current has lifted VBB and the p-wells to +20 mV, and the
-* boosted nodes have leaked to ground. The precharged pump node stands at
-* 0 V and the other at VBB.
+* The divider current has lifted VBB, the p-wells and both pump nodes to
+* +20 mV, and the boosted nodes rest at 0 V.
 .ic v(vbb)=0.02 v(xtop.pwell_a)=0.02 v(xtop.pwell_b)=0.02
 +   v(xtop.nwell_a)=0 v(xtop.nwell_b)=0
-+   v(xtop.xpump.pump_a)=0 v(xtop.xpump.pump_b)=0.02
-+   v(xtop.xpump.gate_a)=0 v(xtop.xpump.gate_b)=0
-+   v(xtop.xpump.fol_a)=0 v(xtop.xpump.fol_b)=0
-+   v(xtop.xpump.wg_a)=0 v(xtop.xpump.wg_b)=0
++   v(xtop.xpump.pump_a)=0.02 v(xtop.xpump.pump_b)=0.02
++   v(xtop.xpump.gate_a)=0 v(xtop.xpump.gate_b)=0 v(xtop.xpump.wg_a)=0 v(xtop.xpump.wg_b)=0
 +   v(xtop.xclkgen.qa)=0 v(xtop.xclkgen.qb)=0 v(xtop.xclkgen.xphase.phase)=0
 +   v(xtop.xclkgen.xtogglea.m1)={vdd} v(xtop.xclkgen.xtoggleb.m1)={vdd}
 +   v(xtop.xclkgen.xsamplea.s)=0 v(xtop.xclkgen.xsamplea.s_b)={vdd}
@@ -46,7 +43,7 @@ xtop     vdd 0 vbb vref clk range det tonwell_analog
 
 .save v(vdd) v(vbb) v(clk) v(det)
 + v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
 + v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
 .tran 1n 3u 0 2n
 
@@ -58,7 +55,7 @@ set wr_vecnames
 option numdgt=7
 wrdata restartwhole.txt v(vbb) v(vdd) v(clk) v(det)
 + v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
-+ v(xtop.xpump.fol_a) v(xtop.xpump.fol_b) v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
 + v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
 .endc
 .end

@@ -29,6 +29,9 @@ bload    0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 xtop     vdd 0 vbb vref clk range det tonwell_analog
 
 .save v(vbb) v(vdd) @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
++ v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
++ v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
 
 .control
 set num_threads=1
@@ -40,6 +43,9 @@ option numdgt=7
 tran 2n 30u
 let ibias = @m.xtop.xbias.xmout.msky130_fd_pr__nfet_01v8_lvt[id]
 wrdata startup.txt v(vbb) v(vdd) ibias
++ v(xtop.xpump.pump_a) v(xtop.xpump.pump_b) v(xtop.xpump.gate_a) v(xtop.xpump.gate_b)
++ v(xtop.xpump.wg_a) v(xtop.xpump.wg_b)
++ v(xtop.pwell_a) v(xtop.pwell_b) v(xtop.nwell_a) v(xtop.nwell_b)
 
 * zero state, supply already up
 *   12 us is twice the slowest bias settling; the pump runs from here too,

@@ -32,7 +32,7 @@ xtop    vdd 0 vbb vref clk range rstn ready tonwell_cosim
 .ic v(vbb) = -0.5
 .save v(vbb) v(vdd) i(vdd) v(xtop.det) v(ready)
 + v(xtop.xanalog.xpump.pump_a) v(xtop.xanalog.xpump.pump_b) v(xtop.xanalog.xpump.gate_a) v(xtop.xanalog.xpump.gate_b)
-+ v(xtop.xanalog.xpump.fol_a) v(xtop.xanalog.xpump.fol_b) v(xtop.xanalog.xpump.wg_a) v(xtop.xanalog.xpump.wg_b)
++ v(xtop.xanalog.xpump.wg_a) v(xtop.xanalog.xpump.wg_b)
 + v(xtop.xanalog.pwell_a) v(xtop.xanalog.pwell_b) v(xtop.xanalog.nwell_a) v(xtop.xanalog.nwell_b)
 .tran 1n 42u 0 5n
 
@@ -44,7 +44,7 @@ set wr_vecnames
 option numdgt=7
 wrdata supply.txt v(vbb) v(vdd) i(vdd) v(xtop.det) v(ready)
 + v(xtop.xanalog.xpump.pump_a) v(xtop.xanalog.xpump.pump_b) v(xtop.xanalog.xpump.gate_a) v(xtop.xanalog.xpump.gate_b)
-+ v(xtop.xanalog.xpump.fol_a) v(xtop.xanalog.xpump.fol_b) v(xtop.xanalog.xpump.wg_a) v(xtop.xanalog.xpump.wg_b)
++ v(xtop.xanalog.xpump.wg_a) v(xtop.xanalog.xpump.wg_b)
 + v(xtop.xanalog.pwell_a) v(xtop.xanalog.pwell_b) v(xtop.xanalog.nwell_a) v(xtop.xanalog.nwell_b)
 .endc
 .end

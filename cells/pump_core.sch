@@ -31,20 +31,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -560 0 0 {name=C3A model=cap_mim_m3_1 W=44
 T {W=L 44.6u: 4.0 pF, 25 uA at ss 1.62 V} 480 -630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -590 0 0 {name=l3 lab=pump_a}
 C {lab_pin.sym} 420 -530 0 0 {name=l4 lab=clk3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -780 0 0 {name=C5A model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
-T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 60 -850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -810 0 0 {name=l5 lab=fol_a}
-C {lab_pin.sym} 0 -750 0 0 {name=l6 lab=clk5}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -780 0 0 {name=C7A model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 480 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -810 0 0 {name=l7 lab=wg_a}
 C {lab_pin.sym} 420 -750 0 0 {name=l8 lab=clk7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=CKA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-T {W=L 4.5u: cancels the fol kick into the p-well} 60 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=CKA model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {W=L 3u: p-well starts with its pump node} 60 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 530 0 0 {name=l9 lab=pwell_a}
 C {lab_pin.sym} 0 590 0 0 {name=l10 lab=pump_a}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 560 0 0 {name=CNA model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
-T {W=L 3u: cancels the wg kick into the n-well} 480 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 560 0 0 {name=CNA model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {W=L 8.5u: n-well starts with its pump node} 480 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 530 0 0 {name=l11 lab=nwell_a}
 C {lab_pin.sym} 420 590 0 0 {name=l12 lab=pump_a}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -340 0 0 {name=MTA
@@ -85,10 +81,10 @@ C {lab_pin.sym} 440 -370 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 400 -340 0 0 {name=l18 lab=gate_a}
 C {lab_pin.sym} 440 -310 0 0 {name=l19 lab=pump_a}
 C {lab_pin.sym} 440 -340 0 0 {name=l20 lab=nwell_a}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -120 0 0 {name=MXLA
-L=0.5
-W=16
-nf=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MXLA
+L=0.35
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,18 +92,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W 16u: p-well follows a 1 ns step 2 edge} 60 -190 0 0 0.2 0.2 {}
+T {LVT W 24u: on once pump_a is below vbb} 60 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -150 0 0 {name=l21 lab=pump_a}
-C {lab_pin.sym} -20 -120 0 0 {name=l22 lab=fol_a}
+C {lab_pin.sym} -20 -120 0 0 {name=l22 lab=vbb}
 C {lab_pin.sym} 20 -90 0 0 {name=l23 lab=pwell_a}
 C {lab_pin.sym} 20 -120 0 0 {name=l24 lab=pwell_a}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 -120 0 0 {name=MXHA
-L=0.5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -120 0 0 {name=MXHA
+L=0.35
 W=16
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,17 +111,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W 16u: pulls p-well back to VBB at step 7} 480 -190 0 0 0.2 0.2 {}
+T {LVT W 16u: on once the pump node is above vbb} 480 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 -150 0 0 {name=l25 lab=vbb}
 C {lab_pin.sym} 400 -120 0 0 {name=l26 lab=pump_a}
 C {lab_pin.sym} 440 -90 0 0 {name=l27 lab=pwell_a}
 C {lab_pin.sym} 440 -120 0 0 {name=l28 lab=pwell_a}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MWHA
 L=0.5
-W=24
+W=36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,15 +133,15 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 24u: n-well follows a 1 ns step 7 edge} 60 30 0 0 0.2 0.2 {}
+T {W 36u: n-well follows the rising pump edge} 60 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 0 {name=l29 lab=nwell_a}
 C {lab_pin.sym} -20 100 0 0 {name=l30 lab=wg_a}
 C {lab_pin.sym} 20 130 0 0 {name=l31 lab=pump_a}
 C {lab_pin.sym} 20 100 0 0 {name=l32 lab=nwell_a}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 100 0 0 {name=MWLA
-L=0.5
-W=24
-nf=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MWLA
+L=0.35
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -153,10 +149,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 24u: holds n-well at vss through step 2} 480 30 0 0 0.2 0.2 {}
+T {LVT W 48u: on once the pump node is below vss} 480 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 70 0 0 {name=l33 lab=nwell_a}
 C {lab_pin.sym} 400 100 0 0 {name=l34 lab=pump_a}
 C {lab_pin.sym} 440 130 0 0 {name=l35 lab=vss}
@@ -199,25 +195,6 @@ C {lab_pin.sym} 440 290 0 0 {name=l41 lab=gate_a}
 C {lab_pin.sym} 400 320 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 440 350 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 440 320 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 760 0 0 {name=MFA
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {W 2u: clamps fol top at 0 V} 60 690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 730 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} -20 760 0 0 {name=l46 lab=fol_b}
-C {lab_pin.sym} 20 790 0 0 {name=l47 lab=fol_a}
-C {lab_pin.sym} 20 760 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 760 0 0 {name=MGA
 L=0.5
 W=2
@@ -246,20 +223,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -560 0 0 {name=C3B model=cap_mim_m3_1 W=4
 T {W=L 44.6u: 4.0 pF, 25 uA at ss 1.62 V} 1380 -630 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -590 0 0 {name=l55 lab=pump_b}
 C {lab_pin.sym} 1320 -530 0 0 {name=l56 lab=clk4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -780 0 0 {name=C5B model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
-T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 960 -850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -810 0 0 {name=l57 lab=fol_b}
-C {lab_pin.sym} 900 -750 0 0 {name=l58 lab=clk6}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -780 0 0 {name=C7B model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 1380 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -810 0 0 {name=l59 lab=wg_b}
 C {lab_pin.sym} 1320 -750 0 0 {name=l60 lab=clk8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 560 0 0 {name=CKB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-T {W=L 4.5u: cancels the fol kick into the p-well} 960 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 560 0 0 {name=CKB model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {W=L 3u: p-well starts with its pump node} 960 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 530 0 0 {name=l61 lab=pwell_b}
 C {lab_pin.sym} 900 590 0 0 {name=l62 lab=pump_b}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 560 0 0 {name=CNB model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
-T {W=L 3u: cancels the wg kick into the n-well} 1380 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 560 0 0 {name=CNB model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {W=L 8.5u: n-well starts with its pump node} 1380 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 530 0 0 {name=l63 lab=nwell_b}
 C {lab_pin.sym} 1320 590 0 0 {name=l64 lab=pump_b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -340 0 0 {name=MTB
@@ -300,10 +273,10 @@ C {lab_pin.sym} 1340 -370 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1300 -340 0 0 {name=l70 lab=gate_b}
 C {lab_pin.sym} 1340 -310 0 0 {name=l71 lab=pump_b}
 C {lab_pin.sym} 1340 -340 0 0 {name=l72 lab=nwell_b}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -120 0 0 {name=MXLB
-L=0.5
-W=16
-nf=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -120 0 0 {name=MXLB
+L=0.35
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -311,18 +284,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W 16u: p-well follows a 1 ns step 2 edge} 960 -190 0 0 0.2 0.2 {}
+T {LVT W 24u: on once pump_b is below vbb} 960 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -150 0 0 {name=l73 lab=pump_b}
-C {lab_pin.sym} 880 -120 0 0 {name=l74 lab=fol_b}
+C {lab_pin.sym} 880 -120 0 0 {name=l74 lab=vbb}
 C {lab_pin.sym} 920 -90 0 0 {name=l75 lab=pwell_b}
 C {lab_pin.sym} 920 -120 0 0 {name=l76 lab=pwell_b}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 -120 0 0 {name=MXHB
-L=0.5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -120 0 0 {name=MXHB
+L=0.35
 W=16
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -330,17 +303,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
+model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {W 16u: pulls p-well back to VBB at step 7} 1380 -190 0 0 0.2 0.2 {}
+T {LVT W 16u: on once the pump node is above vbb} 1380 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 -150 0 0 {name=l77 lab=vbb}
 C {lab_pin.sym} 1300 -120 0 0 {name=l78 lab=pump_b}
 C {lab_pin.sym} 1340 -90 0 0 {name=l79 lab=pwell_b}
 C {lab_pin.sym} 1340 -120 0 0 {name=l80 lab=pwell_b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 100 0 0 {name=MWHB
 L=0.5
-W=24
+W=36
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -352,15 +325,15 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {W 24u: n-well follows a 1 ns step 7 edge} 960 30 0 0 0.2 0.2 {}
+T {W 36u: n-well follows the rising pump edge} 960 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 70 0 0 {name=l81 lab=nwell_b}
 C {lab_pin.sym} 880 100 0 0 {name=l82 lab=wg_b}
 C {lab_pin.sym} 920 130 0 0 {name=l83 lab=pump_b}
 C {lab_pin.sym} 920 100 0 0 {name=l84 lab=nwell_b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 100 0 0 {name=MWLB
-L=0.5
-W=24
-nf=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 100 0 0 {name=MWLB
+L=0.35
+W=48
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -368,10 +341,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 24u: holds n-well at vss through step 2} 1380 30 0 0 0.2 0.2 {}
+T {LVT W 48u: on once the pump node is below vss} 1380 30 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 70 0 0 {name=l85 lab=nwell_b}
 C {lab_pin.sym} 1300 100 0 0 {name=l86 lab=pump_b}
 C {lab_pin.sym} 1340 130 0 0 {name=l87 lab=vss}
@@ -414,25 +387,6 @@ C {lab_pin.sym} 1340 290 0 0 {name=l93 lab=gate_b}
 C {lab_pin.sym} 1300 320 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1340 350 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1340 320 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 760 0 0 {name=MFB
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {W 2u: clamps fol top at 0 V} 960 690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 730 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 880 760 0 0 {name=l98 lab=fol_a}
-C {lab_pin.sym} 920 790 0 0 {name=l99 lab=fol_b}
-C {lab_pin.sym} 920 760 0 0 {name=l100 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 760 0 0 {name=MGB
 L=0.5
 W=2
@@ -452,6 +406,6 @@ C {lab_pin.sym} 1340 730 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1300 760 0 0 {name=l102 lab=wg_a}
 C {lab_pin.sym} 1340 790 0 0 {name=l103 lab=wg_b}
 C {lab_pin.sym} 1340 760 0 0 {name=l104 lab=vss}
-T {Follower gates move with their own pump node:} -400 -180 0 0 0.2 0.2 {}
-T {fol high from step 2 to 7, wg high from step 2 to 7,} -400 -160 0 0 0.2 0.2 {}
-T {fol falls ahead of the step 7 rise, wg rises ahead of the step 2 fall.} -400 -140 0 0 0.2 0.2 {}
+T {The p-well pair needs no clock and its gates see at most 0.95 VDD.} -400 -180 0 0 0.2 0.2 {}
+T {wg is high while its pump node is low and falls as the node rises.} -400 -160 0 0 0.2 0.2 {}
+T {clk5 and clk6 connect to nothing.} -400 -140 0 0 0.2 0.2 {}

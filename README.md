@@ -25,7 +25,7 @@ The blocks are connected as shown below.
 
 | Block      | View                                      | Function                                                                             |
 |------------|-------------------------------------------|--------------------------------------------------------------------------------------|
-| pump_core  | cells/pump_core.sch, layout/pump_core.tcl | two-phase pump, 4.0 pF MIMs, switched wells with boosted follower gates; drawn       |
+| pump_core  | cells/pump_core.sch, layout/pump_core.tcl | two-phase pump, 4.0 pF MIMs, switched wells, self-timed LVT p-well pairs; drawn      |
 | wells      | spice/wells.spice                         | the pump core's well junctions, beside the core                                      |
 | clkgen     | cells/clkgen.sch                          | Schmitt input, det sampled at both clock edges, four phases and four follower clocks |
 | divider    | cells/divider.sch                         | res_high_po string from vref to vbb, LVT range switch                                |
@@ -39,10 +39,15 @@ The blocks are connected as shown below.
 The pump core is drawn by one Magic script. Its four wells are ports, and
 their junctions (p-well to deep n-well, substrate to n-well, substrate to
 deep n-well) sit in spice/wells.spice with the areas that the script
-prints, so LVS compares the core alone. Each switched-well follower takes
-its gate from a boosted node driven in phase with its own pump node by one
-of the clock generator's follower clocks (clk5 to clk8), so no follower
-conducts while its pump node sits on the far side of its well's rail.
+prints, so LVS compares the core alone. Each p-well is switched by a
+cross-coupled pair of LVT devices that needs no clock: the follower has
+its gate at VBB and the hold device its gate on the pump node, so the
+p-well follows its pump node only once that node has passed VBB, at any
+level the pump reaches. Each n-well follower takes its gate from a
+boosted node (wg) driven in phase with its own pump node by clk7 or clk8,
+and an LVT hold device with its gate on the pump node returns the n-well
+to vss. clk5 and clk6 remain ports of the core but connect to nothing
+inside it.
 Every bench simulates the extracted core (capacitance only); the other
 analog blocks are schematics with estimated wire loads.
 
@@ -193,6 +198,7 @@ The following targets are run by hand and are not part of CI.
 | `make model-loadsteps` | model record: load steps between 1 and 20 uA in both ranges (doc/records/model_loadsteps.txt) |
 | `make model-params`    | renews model/tonwell_typical.svh from a typical run of the model bench                        |
 | `make clock-absent`    | whole circuit with the clock held low from -1.0 V, 0 and 1 uA (doc/datasheet.rst, section 8) |
+| `make longstop`        | clock generator and pump core, 300 ms clock stop and restart at fast (doc/records/longstop_fast.txt) |
 
 ## 4. Tools
 
