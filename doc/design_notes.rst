@@ -229,6 +229,75 @@ Turn-on ramps starved at 1.0 V
    step 7 timing, 521 mV at fast. None was kept; the 1.2 V row is met
    (-0.4953 V, extracted core) and the 1.0 V stretch row is open.
 
+P-well follower on while its pump node is above VBB
+   The p-well follower took its gate from fol, which rose to 0 V with the
+   falling pump edge. Below about -1.4 V the p-well, at VBB, then gave the
+   follower more than a threshold of drive while the pump node was still
+   near 0 V, and the follower and the hold device together lifted the
+   p-well 485 mV over VBB (capacity bench, VBB held at -1.65 V, typical;
+   517 mV in the open-circuit bench, extracted core). The follower is now
+   an LVT NMOS with its gate at VBB, so it conducts only once its pump node
+   is a threshold below VBB, whatever the level (181 to 239 mV with VBB
+   held at -1.65 V, every corner).
+
+No follower drive from a well near ground
+   With the gate at 0 V and a thick-oxide threshold of about 0.8 V, the
+   p-well follower did nothing while the pump node fell through the first
+   0.8 V, so with VBB near 0 V the p-well lagged its falling pump node by
+   336 mV (capacity bench, VBB held at 0 V, typical) and 358 mV in the
+   whole-circuit restart from +20 mV. The LVT follower with its gate at VBB
+   conducts about 0.35 V below VBB at any level (177 to 238 mV with VBB
+   held at 0 V, every corner).
+   A thick-oxide pair with the same gates left a dead zone of 0.8 V on
+   both edges, 359 mV on the fall and 417 mV on the rise at a restart,
+   and was not kept (first-burst and restart benches, slow and typical).
+
+P-well kicked over VBB at the first rise after a stop
+   In steady pumping each p-well rests below VBB when its pump node starts
+   to rise, but after a stop it rests at VBB, and the rise kicked it over
+   VBB by 317 mV before the thick-oxide hold device turned on (restart
+   bench, -1.0 V, typical). The hold device is now an LVT NMOS as well, and
+   the p-well kick capacitor is 3 um instead of 4.5 um (188 to 196 mV at
+   fast; the restart bench reads 194 to 238 mV at every corner).
+
+Parked pump node drained to ground
+   An LVT PMOS n-well follower with its gate at vss followed the first
+   rising edge well, but it conducts with no gate drive, so a parked pump
+   node leaked up to 0 V within 10 us at fast and within the 300 ms stop at
+   every corner. The next rising edge then put |VBB| + 0.95 VDD, 2.4 to
+   2.7 V, across the LVT p-well pair (restart bench, VBB held at -1.0 V).
+   The n-well follower stays a thick-oxide PMOS gated by wg, and a parked
+   pump node now holds VBB through the stop (longstop record, fast).
+
+N-well behind the first rise from ground
+   wg falls 0.4 to 0.8 ns after its pump node starts to rise. From VBB
+   that costs nothing, but from the idle zero state, or with VBB near
+   ground after a stop, the pump node rises from 0 V at once and the
+   n-well lagged it by 437 mV (first-burst bench, typical, extracted core)
+   and 350 mV at slow. An 8.5 um n-well kick capacitor (from 3 um), a
+   36 um follower (from 24 um) and an LVT hold device of 48 um, which
+   limits the dip below the substrate on the falling edge, bring the lag
+   to 237 to 261 mV at every corner. A 100 Ohm resistor in series with the
+   pump capacitor did not help.
+
+Pump output given to the n-well kick capacitor
+   The 8.5 um n-well kick capacitor loads its pump node whenever the n-well
+   is held at vss, and the LVT followers add junction area and leakage.
+   The pump delivers 34.9 uA at slow against 38.4 uA for the previous core
+   (capacity bench, schematic, 70 C), and the open-circuit level is
+   0.908 VDD at 1.8 V and 0.844 VDD at 1.2 V against 0.951 and 0.855 VDD
+   (open-circuit bench, typical, schematic).
+
+Junctions on the supply ramp at slow
+   From vdd = 1.2 V the start-up bench reads 893 mV at slow (208 mV at
+   typical, 194 mV at fast). Between 0.94 V and 1.26 V at slow the clock
+   generator's precharge tap (p2) stays high, so only half A is driven;
+   the clamp pair of half A never sees its partner low, and gate_a and
+   wg_a ride up to +0.9 V on each edge. Below 0.9 V the parked drivers,
+   which follow vdd, had already lifted every boosted node to about
+   +0.65 V. Not mended in the pump core (clock generator and pump core on
+   a 10 us ramp, slow).
+
 4. Whole circuit
 ================
 
