@@ -1,4 +1,4 @@
-* stress -- clock generator and pump core from the idle zero state
+* stress -- clock generator and pump core from the state a long stop leaves
 * ---------------------------------------------------------------------------
 * stress.sp -- device voltages through pumping, a stop and a restart
 * ---------------------------------------------------------------------------
@@ -32,14 +32,17 @@ xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
 vwell   vbb    0      -1.0
 
 * ---------------------------------------------------------------------------
-* Idle zero state
+* State after a long stop
 * ---------------------------------------------------------------------------
-* Every boosted node, pump node and well starts at 0 V with vdd settled,
-* as after a long stop. The toggle flip-flops have no reset, so they start
-* at rest in half A.
+* vdd is settled, every boosted node and n-well is at 0 V, and both pump
+* nodes and p-wells stand at the held VBB, where the 300 ms clock-stop
+* record leaves them. With the pump nodes at 0 V instead, the first rising
+* edge would lift a pump node 0.95 VDD above 0 V while VBB is held at
+* -1.0 V, a state that no stop reaches. The toggle flip-flops have no
+* reset, so they start at rest in half A.
 .ic v(xpump.gate_a)=0 v(xpump.gate_b)=0
-+   v(xpump.wg_a)=0   v(xpump.wg_b)=0   v(xpump.pump_a)=0 v(xpump.pump_b)=0
-+   v(pwell_a)=0      v(pwell_b)=0      v(nwell_a)=0      v(nwell_b)=0
++   v(xpump.wg_a)=0   v(xpump.wg_b)=0   v(xpump.pump_a)=-1.0 v(xpump.pump_b)=-1.0
++   v(pwell_a)=-1.0   v(pwell_b)=-1.0   v(nwell_a)=0      v(nwell_b)=0
 .ic v(xclkgen.qa)=0              v(xclkgen.qb)=0
 +   v(xclkgen.xphase.phase)=0
 +   v(xclkgen.xtogglea.m1)={vdd}   v(xclkgen.xtoggleb.m1)={vdd}

@@ -157,8 +157,8 @@ C {lab_pin.sym} 440 70 0 0 {name=l33 lab=nwell_a}
 C {lab_pin.sym} 400 100 0 0 {name=l34 lab=pump_a}
 C {lab_pin.sym} 440 130 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 440 100 0 0 {name=l36 lab=nwell_a}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 320 0 0 {name=MCA
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MCA
+L=0.35
 W=2
 nf=1
 mult=1
@@ -168,16 +168,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 2u: restores gate top in 30 ns} 60 250 0 0 0.2 0.2 {}
+T {LVT W 2u: restores gate top in 30 ns} 60 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 290 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} -20 320 0 0 {name=l38 lab=gate_b}
 C {lab_pin.sym} 20 350 0 0 {name=l39 lab=gate_a}
 C {lab_pin.sym} 20 320 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 320 0 0 {name=MSA
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 320 0 0 {name=MSA
+L=0.35
 W=1
 nf=1
 mult=1
@@ -187,16 +187,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 1u: start clamp, off in operation} 480 250 0 0 0.2 0.2 {}
+T {LVT W 1u: holds gate near vss while vdd ramps} 480 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 290 0 0 {name=l41 lab=gate_a}
 C {lab_pin.sym} 400 320 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 440 350 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 440 320 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 760 0 0 {name=MGA
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 760 0 0 {name=MGA
+L=0.35
 W=2
 nf=1
 mult=1
@@ -206,14 +206,52 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 2u: clamps wg top at 0 V} 480 690 0 0 0.2 0.2 {}
+T {LVT W 2u: clamps wg top at 0 V} 480 690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 730 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 400 760 0 0 {name=l50 lab=wg_b}
 C {lab_pin.sym} 440 790 0 0 {name=l51 lab=wg_a}
 C {lab_pin.sym} 440 760 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 980 0 0 {name=MSWA
+L=0.35
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {LVT W 1u: holds wg near vss while vdd ramps} 60 910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 950 0 0 {name=l105 lab=wg_a}
+C {lab_pin.sym} -20 980 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 20 1010 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 20 980 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 980 0 0 {name=MSWB
+L=0.35
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {LVT W 1u: holds wg near vss while vdd ramps} 960 910 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 950 0 0 {name=l109 lab=wg_b}
+C {lab_pin.sym} 880 980 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 920 1010 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 920 980 0 0 {name=l112 lab=vss}
 T {Half B: mirror of half A} 880 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -560 0 0 {name=C1B model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
 T {W=L 14u: 0.40 pF, gate swing 0.93 VDD} 960 -630 0 0 0.2 0.2 {}
@@ -349,8 +387,8 @@ C {lab_pin.sym} 1340 70 0 0 {name=l85 lab=nwell_b}
 C {lab_pin.sym} 1300 100 0 0 {name=l86 lab=pump_b}
 C {lab_pin.sym} 1340 130 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 1340 100 0 0 {name=l88 lab=nwell_b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 320 0 0 {name=MCB
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 320 0 0 {name=MCB
+L=0.35
 W=2
 nf=1
 mult=1
@@ -360,16 +398,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 2u: restores gate top in 30 ns} 960 250 0 0 0.2 0.2 {}
+T {LVT W 2u: restores gate top in 30 ns} 960 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 290 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 880 320 0 0 {name=l90 lab=gate_a}
 C {lab_pin.sym} 920 350 0 0 {name=l91 lab=gate_b}
 C {lab_pin.sym} 920 320 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 320 0 0 {name=MSB
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 320 0 0 {name=MSB
+L=0.35
 W=1
 nf=1
 mult=1
@@ -379,16 +417,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 1u: start clamp, off in operation} 1380 250 0 0 0.2 0.2 {}
+T {LVT W 1u: holds gate near vss while vdd ramps} 1380 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 290 0 0 {name=l93 lab=gate_b}
 C {lab_pin.sym} 1300 320 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1340 350 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1340 320 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 760 0 0 {name=MGB
-L=0.5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 760 0 0 {name=MGB
+L=0.35
 W=2
 nf=1
 mult=1
@@ -398,10 +436,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {W 2u: clamps wg top at 0 V} 1380 690 0 0 0.2 0.2 {}
+T {LVT W 2u: clamps wg top at 0 V} 1380 690 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 730 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1300 760 0 0 {name=l102 lab=wg_a}
 C {lab_pin.sym} 1340 790 0 0 {name=l103 lab=wg_b}

@@ -351,26 +351,39 @@ N-well behind the first rise from ground
    and 350 mV at slow. An 8.5 um n-well kick capacitor (from 3 um), a
    36 um follower (from 24 um) and an LVT hold device of 48 um, which
    limits the dip below the substrate on the falling edge, bring the lag
-   to 237 to 261 mV at every corner. A 100 Ohm resistor in series with the
-   pump capacitor did not help.
+   to 179 to 231 mV at every corner with the repaired pump driver, and the
+   dip on the falling edge to 254 to 274 mV. A 100 Ohm resistor in series
+   with the pump capacitor did not help, and a 6.5 um kick capacitor left
+   288 to 305 mV of lag at typical.
 
 Pump output given to the n-well kick capacitor
    The 8.5 um n-well kick capacitor loads its pump node whenever the n-well
    is held at vss, and the LVT followers add junction area and leakage.
-   The pump delivers 34.9 uA at slow against 38.4 uA for the previous core
-   (capacity bench, schematic, 70 C), and the open-circuit level is
-   0.908 VDD at 1.8 V and 0.844 VDD at 1.2 V against 0.951 and 0.855 VDD
-   (open-circuit bench, typical, schematic).
+   The pump delivers 35.3 uA at slow and 70 C against 38.4 uA for the
+   previous core (capacity bench, schematic), and the open-circuit level is
+   0.909 VDD at 1.8 V against 0.951 VDD (open-circuit bench, typical,
+   schematic); at 1.2 V it is 0.875 VDD.
 
-Junctions on the supply ramp at slow
-   From vdd = 1.2 V the start-up bench reads 893 mV at slow (208 mV at
-   typical, 194 mV at fast). Between 0.94 V and 1.26 V at slow the clock
-   generator's precharge tap (p2) stays high, so only half A is driven;
-   the clamp pair of half A never sees its partner low, and gate_a and
-   wg_a ride up to +0.9 V on each edge. Below 0.9 V the parked drivers,
-   which follow vdd, had already lifted every boosted node to about
-   +0.65 V. Not mended in the pump core (clock generator and pump core on
-   a 10 us ramp, slow).
+Boosted nodes lifted by the supply ramp
+   The parked drivers follow vdd, so during a ramp each gate and wg node is
+   lifted through its MIM and rests about 0.65 V above vss, its clamp p+
+   forward at nanoamps, until both halves pump. At slow the thick-oxide
+   clamp pairs and start clamps have 1.2 V of drive against a 1.15 V
+   threshold there, and gate_b still stood 365 mV above vss when vdd passed
+   1.2 V (start-up bench, slow; 893 mV with the earlier precharge stage,
+   which held p2 high below 1.26 V, so that only half A ran). The clamp
+   pairs, the gate start clamps and two new start clamps on wg are LVT
+   PMOS, whose oxide sees at most 0.93 VDD, and the figure is 275 mV at
+   slow, set by an n-well dip later in the run.
+
+Stress bench started from a state no stop reaches
+   The stress bench began with both pump nodes at 0 V while VBB was held
+   at -1.0 V. Its first rising edge lifted a pump node to +1.5 V and put
+   2.53 V (typical) and 2.63 V (fast) across the LVT p-well pair, and the
+   slow run stopped with its time step too small at 7 ns. The 300 ms
+   record ends with both pump nodes and p-wells at VBB, for the previous
+   core as for this one, so the bench now starts there. The pump core's
+   thin-oxide devices then see at most 1.70 V (typical) and 1.86 V (fast).
 
 4. Whole circuit
 ================
