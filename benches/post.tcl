@@ -38,7 +38,8 @@ proc figure {name format script} {
 # Pump junctions that must not be forward-biased
 #   Transfer p-wells against their pump node, VBB and the deep n-well;
 #   precharge n-wells against their pump node and the substrate; the
-#   boosted gate nodes against the n-well at vss of their clamp pairs.
+#   boosted gate and wg nodes against the n-well at vss of their clamp
+#   pairs.
 #   pump is the pump core's instance path, wells the prefix of the well
 #   nets, which are ports of the core.
 proc pump_junctions {pump wells} {
@@ -50,7 +51,6 @@ proc pump_junctions {pump wells} {
         lappend pairs [list v($pump.pump_$half) v(${wells}nwell_$half)]
         lappend pairs [list 0 v(${wells}nwell_$half)]
         lappend pairs [list v($pump.gate_$half) 0]
-        lappend pairs [list v($pump.fol_$half) 0]
         lappend pairs [list v($pump.wg_$half) 0]
     }
     return $pairs
@@ -67,6 +67,19 @@ proc first_burst_done {times det threshold} {
         error "det never rises, so the pump never runs"
     }
     return [expr {[lindex $edges 0] + 1e-6}]
+}
+
+# Worst junction from the first rising edge of the bench clock
+#   For benches that start from an .ic of a stopped or idle state. The pair
+#   and time of the worst sample are printed beside the figure.
+proc junctions_from_first_edge {record pump wells} {
+    set times [wave::column $record time]
+    set half  [expr {[lindex [wave::column $record v(vdd)] end] / 2.0}]
+    set edge  [cycles::first_after $times [wave::column $record v(clk)] $half rise 0]
+    set worst [junction::worst $record [pump_junctions $pump $wells] $edge [lindex $times end]]
+    lassign [dict get $worst at] anode cathode time
+    puts "worst junction: $anode over $cathode at [format %.2f [expr {1e6 * $time}]] us"
+    return [dict get $worst mv]
 }
 
 # ---------------------------------------------------------------------------

@@ -303,6 +303,88 @@ Turn-on ramps starved at 1.0 V
    step 7 timing, 521 mV at fast. None was kept; the 1.2 V row is met
    (-0.4953 V, extracted core) and the 1.0 V stretch row is open.
 
+P-well follower on while its pump node is above VBB
+   The p-well follower took its gate from fol, which rose to 0 V with the
+   falling pump edge. Below about -1.4 V the p-well, at VBB, then gave the
+   follower more than a threshold of drive while the pump node was still
+   near 0 V, and the follower and the hold device together lifted the
+   p-well 485 mV over VBB (capacity bench, VBB held at -1.65 V, typical;
+   517 mV in the open-circuit bench, extracted core). The follower is now
+   an LVT NMOS with its gate at VBB, so it conducts only once its pump node
+   is a threshold below VBB, whatever the level (181 to 239 mV with VBB
+   held at -1.65 V, every corner).
+
+No follower drive from a well near ground
+   With the gate at 0 V and a thick-oxide threshold of about 0.8 V, the
+   p-well follower did nothing while the pump node fell through the first
+   0.8 V, so with VBB near 0 V the p-well lagged its falling pump node by
+   336 mV (capacity bench, VBB held at 0 V, typical) and 358 mV in the
+   whole-circuit restart from +20 mV. The LVT follower with its gate at VBB
+   conducts about 0.35 V below VBB at any level (177 to 238 mV with VBB
+   held at 0 V, every corner).
+   A thick-oxide pair with the same gates left a dead zone of 0.8 V on
+   both edges, 359 mV on the fall and 417 mV on the rise at a restart,
+   and was not kept (first-burst and restart benches, slow and typical).
+
+P-well kicked over VBB at the first rise after a stop
+   In steady pumping each p-well rests below VBB when its pump node starts
+   to rise, but after a stop it rests at VBB, and the rise kicked it over
+   VBB by 317 mV before the thick-oxide hold device turned on (restart
+   bench, -1.0 V, typical). The hold device is now an LVT NMOS as well, and
+   the p-well kick capacitor is 3 um instead of 4.5 um (188 to 196 mV at
+   fast; the restart bench reads 194 to 238 mV at every corner).
+
+Parked pump node drained to ground
+   An LVT PMOS n-well follower with its gate at vss followed the first
+   rising edge well, but it conducts with no gate drive, so a parked pump
+   node leaked up to 0 V within 10 us at fast and within the 300 ms stop at
+   every corner. The next rising edge then put |VBB| + 0.95 VDD, 2.4 to
+   2.7 V, across the LVT p-well pair (restart bench, VBB held at -1.0 V).
+   The n-well follower stays a thick-oxide PMOS gated by wg, and a parked
+   pump node now holds VBB through the stop (longstop record, fast).
+
+N-well behind the first rise from ground
+   wg falls 0.4 to 0.8 ns after its pump node starts to rise. From VBB
+   that costs nothing, but from the idle zero state, or with VBB near
+   ground after a stop, the pump node rises from 0 V at once and the
+   n-well lagged it by 437 mV (first-burst bench, typical, extracted core)
+   and 350 mV at slow. An 8.5 um n-well kick capacitor (from 3 um), a
+   36 um follower (from 24 um) and an LVT hold device of 48 um, which
+   limits the dip below the substrate on the falling edge, bring the lag
+   to 179 to 231 mV at every corner with the repaired pump driver, and the
+   dip on the falling edge to 254 to 274 mV. A 100 Ohm resistor in series
+   with the pump capacitor did not help, and a 6.5 um kick capacitor left
+   288 to 305 mV of lag at typical.
+
+Pump output given to the n-well kick capacitor
+   The 8.5 um n-well kick capacitor loads its pump node whenever the n-well
+   is held at vss, and the LVT followers add junction area and leakage.
+   The pump delivers 35.3 uA at slow and 70 C against 38.4 uA for the
+   previous core (capacity bench, schematic), and the open-circuit level is
+   0.909 VDD at 1.8 V against 0.951 VDD (open-circuit bench, typical,
+   schematic); at 1.2 V it is 0.875 VDD.
+
+Boosted nodes lifted by the supply ramp
+   The parked drivers follow vdd, so during a ramp each gate and wg node is
+   lifted through its MIM and rests about 0.65 V above vss, its clamp p+
+   forward at nanoamps, until both halves pump. At slow the thick-oxide
+   clamp pairs and start clamps have 1.2 V of drive against a 1.15 V
+   threshold there, and gate_b still stood 365 mV above vss when vdd passed
+   1.2 V (start-up bench, slow; 893 mV with the earlier precharge stage,
+   which held p2 high below 1.26 V, so that only half A ran). The clamp
+   pairs, the gate start clamps and two new start clamps on wg are LVT
+   PMOS, whose oxide sees at most 0.93 VDD, and the figure is 275 mV at
+   slow, set by an n-well dip later in the run.
+
+Stress bench started from a state no stop reaches
+   The stress bench began with both pump nodes at 0 V while VBB was held
+   at -1.0 V. Its first rising edge lifted a pump node to +1.5 V and put
+   2.53 V (typical) and 2.63 V (fast) across the LVT p-well pair, and the
+   slow run stopped with its time step too small at 7 ns. The 300 ms
+   record ends with both pump nodes and p-wells at VBB, for the previous
+   core as for this one, so the bench now starts there. The pump core's
+   thin-oxide devices then see at most 1.70 V (typical) and 1.86 V (fast).
+
 4. Whole circuit
 ================
 
