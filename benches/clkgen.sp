@@ -46,11 +46,11 @@ rdet    dets   det    1k
 * ---------------------------------------------------------------------------
 * Clock generator, pump and held well
 * ---------------------------------------------------------------------------
-xclkgen clk det clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vdd 0 clkgen
-xpump   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd 0
+xclkgen clk det clk1 clk2 clk3 clk4 clk7 clk8 vdd 0 clkgen
+xpump   clk1 clk2 clk3 clk4 clk7 clk8 vbb vdd 0
 +       pwell_a pwell_b nwell_a nwell_b                pump_core
 xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
-xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
+xwires  clk1 clk2 clk3 clk4 clk7 clk8 det 0 vbb 0 tonwell_wires
 vwell   vbb    0      -1.0
 
 * The bias net has no driver in this bench, so its wire load goes to ground

@@ -21,14 +21,12 @@ rdet    dets   det    1k
 * Clock generator and its loads
 * ---------------------------------------------------------------------------
 * The pump core's MIM capacitors load the clocks, top plates to ground.
-xclkgen clk det clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vdd 0 clkgen
-xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 0 0 tonwell_wires
+xclkgen clk det clk1 clk2 clk3 clk4 clk7 clk8 vdd 0 clkgen
+xwires  clk1 clk2 clk3 clk4 clk7 clk8 det 0 0 0 tonwell_wires
 xload1  0 clk1 sky130_fd_pr__cap_mim_m3_1 w=14   l=14
 xload2  0 clk2 sky130_fd_pr__cap_mim_m3_1 w=14   l=14
 xload3  0 clk3 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 xload4  0 clk4 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xload5  0 clk5 sky130_fd_pr__cap_mim_m3_1 w=12   l=12
-xload6  0 clk6 sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 xload7  0 clk7 sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 xload8  0 clk8 sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 
@@ -40,7 +38,7 @@ xload8  0 clk8 sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 +   v(xclkgen.xsampleb.s)=0      v(xclkgen.xsampleb.s_b)={vdd}
 
 .save v(vdd) v(clk) v(dets) v(det) v(clk1) v(clk2) v(clk3) v(clk4)
-+ v(clk5) v(clk6) v(clk7) v(clk8)
++ v(clk7) v(clk8)
 .tran 0.1n @stop@ 0 @step@
 
 .control
@@ -50,6 +48,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata edgesweep.txt v(vdd) v(clk) v(dets) v(det) v(clk1) v(clk2) v(clk3) v(clk4)
-+ v(clk5) v(clk6) v(clk7) v(clk8)
++ v(clk7) v(clk8)
 .endc
 .end

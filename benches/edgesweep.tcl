@@ -112,7 +112,7 @@ if {[catch {wave::read [file join $run edgesweep.txt]} record]} {
 # ---------------------------------------------------------------------------
 
 set clocks {}
-foreach k {1 2 3 4 5 6 7 8} {
+foreach k {1 2 3 4 7 8} {
     lappend clocks v(clk$k)
 }
 set times [wave::column $record time]

@@ -1,4 +1,4 @@
-* pump -- pump core alone, eight phases from the bench, VBB held at -1.0 V
+* pump -- pump core alone, six phases from the bench, VBB held at -1.0 V
 * ---------------------------------------------------------------------------
 * pump.sp -- pump core capacity with bench phases
 * ---------------------------------------------------------------------------
@@ -8,27 +8,22 @@
 * ---------------------------------------------------------------------------
 * Phases
 * ---------------------------------------------------------------------------
-* One 100 ns cycle in the order of the clock generator: clk1 rises at 0,
-* clk3 falls at 3 ns, clk4 rises at 6 ns, clk2 falls at 9 ns, and the
-* same with a and b exchanged from 50 ns. clk7 and clk8 rise 0.5 ns ahead
-* of the pump node's fall and fall with its rise; clk5 and clk6 connect to
-* nothing in the core and are driven only as the clock generator drives
-* them. Edges are 1 ns, through 100 Ohm for the pump phases and 500 Ohm for
-* the others, as from the clock generator.
-vph1  s1  0  pulse(0 {vdd} 0     1n 1n 58n 100n)
-vph2  s2  0  pulse({vdd} 0 9n    1n 1n 40n 100n)
-vph3  s3  0  pulse({vdd} 0 3n    1n 1n 53n 100n)
-vph4  s4  0  pulse(0 {vdd} 6n    1n 1n 46n 100n)
-vph5  s5  0  pulse(0 {vdd} 3n    1n 1n 52.5n 100n)
-vph6  s6  0  pulse({vdd} 0 5.5n  1n 1n 46.5n 100n)
-vph7  s7  0  pulse(0 {vdd} 2.5n  1n 1n 53.5n 100n)
-vph8  s8  0  pulse({vdd} 0 6n    1n 1n 45.5n 100n)
+* One 100 ns cycle in the order of the clock generator: clk4 rises at 0,
+* clk2 is low from 3 to 28 ns for the precharge of pump_b, clk4 falls at
+* 31 ns, and the same with a and b exchanged from 50 ns. clk7 and clk8 fall
+* with the rise of their pump node and rise 0.5 ns ahead of its fall. Edges
+* are 1 ns, through 100 Ohm for the pump phases and 500 Ohm for the others,
+* as from the clock generator.
+vph1  s1  0  pulse({vdd} 0 53n   1n 1n 24n 100n)
+vph2  s2  0  pulse({vdd} 0 3n    1n 1n 24n 100n)
+vph3  s3  0  pulse(0 {vdd} 50n   1n 1n 30n 100n)
+vph4  s4  0  pulse(0 {vdd} 0     1n 1n 30n 100n)
+vph7  s7  0  pulse({vdd} 0 50n   1n 1n 29.5n 100n)
+vph8  s8  0  pulse({vdd} 0 0     1n 1n 29.5n 100n)
 rph1  s1  clk1  500
 rph2  s2  clk2  500
 rph3  s3  clk3  100
 rph4  s4  clk4  100
-rph5  s5  clk5  500
-rph6  s6  clk6  500
 rph7  s7  clk7  500
 rph8  s8  clk8  500
 vdd   vdd 0     {vdd}
@@ -36,7 +31,7 @@ vdd   vdd 0     {vdd}
 * ---------------------------------------------------------------------------
 * Pump and held well
 * ---------------------------------------------------------------------------
-xpump   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd 0
+xpump   clk1 clk2 clk3 clk4 clk7 clk8 vbb vdd 0
 +       pwell_a pwell_b nwell_a nwell_b                pump_core
 xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
 vwell   vbb    0      -1.0

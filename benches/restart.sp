@@ -20,11 +20,11 @@ rdet    vdd    det    1k
 * ---------------------------------------------------------------------------
 * Pump and well load, 20 uA
 * ---------------------------------------------------------------------------
-xclkgen clk det clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vdd 0 clkgen
-xpump   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd 0
+xclkgen clk det clk1 clk2 clk3 clk4 clk7 clk8 vdd 0 clkgen
+xpump   clk1 clk2 clk3 clk4 clk7 clk8 vbb vdd 0
 +       pwell_a pwell_b nwell_a nwell_b                pump_core
 xwells  pwell_a pwell_b nwell_a nwell_b vdd 0          pump_wells
-xwires  clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det 0 vbb 0 tonwell_wires
+xwires  clk1 clk2 clk3 clk4 clk7 clk8 det 0 vbb 0 tonwell_wires
 cwell   vbb    0      200p
 bload   0      vbb    i = 20e-6 * (1 - exp(min(v(vbb), 0) / 0.05))
 

@@ -11,8 +11,6 @@ C {ipin.sym} -400 -860 0 0 {name=p1 lab=clk1}
 C {ipin.sym} -400 -820 0 0 {name=p2 lab=clk2}
 C {ipin.sym} -400 -780 0 0 {name=p3 lab=clk3}
 C {ipin.sym} -400 -740 0 0 {name=p4 lab=clk4}
-C {ipin.sym} -400 -700 0 0 {name=p5 lab=clk5}
-C {ipin.sym} -400 -660 0 0 {name=p6 lab=clk6}
 C {ipin.sym} -400 -620 0 0 {name=p7 lab=clk7}
 C {ipin.sym} -400 -580 0 0 {name=p8 lab=clk8}
 C {iopin.sym} -400 -540 0 0 {name=p9 lab=vbb}
@@ -84,7 +82,7 @@ C {lab_pin.sym} 440 -340 0 0 {name=l20 lab=nwell_a}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MXLA
 L=0.35
 W=24
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -103,7 +101,7 @@ C {lab_pin.sym} 20 -120 0 0 {name=l24 lab=pwell_a}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 -120 0 0 {name=MXHA
 L=0.35
 W=16
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,7 +120,7 @@ C {lab_pin.sym} 440 -120 0 0 {name=l28 lab=pwell_a}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 100 0 0 {name=MWHA
 L=0.5
 W=36
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,7 +139,7 @@ C {lab_pin.sym} 20 100 0 0 {name=l32 lab=nwell_a}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 100 0 0 {name=MWLA
 L=0.35
 W=48
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -314,7 +312,7 @@ C {lab_pin.sym} 1340 -340 0 0 {name=l72 lab=nwell_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -120 0 0 {name=MXLB
 L=0.35
 W=24
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -333,7 +331,7 @@ C {lab_pin.sym} 920 -120 0 0 {name=l76 lab=pwell_b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -120 0 0 {name=MXHB
 L=0.35
 W=16
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -352,7 +350,7 @@ C {lab_pin.sym} 1340 -120 0 0 {name=l80 lab=pwell_b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 100 0 0 {name=MWHB
 L=0.5
 W=36
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -371,7 +369,7 @@ C {lab_pin.sym} 920 100 0 0 {name=l84 lab=nwell_b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 100 0 0 {name=MWLB
 L=0.35
 W=48
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -446,4 +444,3 @@ C {lab_pin.sym} 1340 790 0 0 {name=l103 lab=wg_b}
 C {lab_pin.sym} 1340 760 0 0 {name=l104 lab=vss}
 T {The p-well pair needs no clock and its gates see at most 0.95 VDD.} -400 -180 0 0 0.2 0.2 {}
 T {wg is high while its pump node is low and falls as the node rises.} -400 -160 0 0 0.2 0.2 {}
-T {clk5 and clk6 connect to nothing.} -400 -140 0 0 0.2 0.2 {}

@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
-T {pump_driver.sch -- split-drive pump clock and follower clocks} -400 -530 0 0 0.3 0.3 {}
+T {pump_driver.sch -- split-drive pump clock and n-well follower clock} -400 -530 0 0 0.3 0.3 {}
 T {------------------------------------------------------------} -400 -500 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -420 0 0 {name=p1 lab=a}
 C {ipin.sym} -400 -390 0 0 {name=p2 lab=b}
 C {opin.sym} -400 -360 0 0 {name=p3 lab=out}
-C {opin.sym} -400 -330 0 0 {name=p4 lab=fol}
 C {opin.sym} -400 -300 0 0 {name=p5 lab=wg}
 C {iopin.sym} -400 -270 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p7 lab=vss}
@@ -168,7 +167,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {L 1.5u: fol rises as the output falls} 640 -120 0 0 0.2 0.2 {}
+T {L 1.5u: NMOS turns on as the output falls} 640 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 20 0 0 {name=MNOFF
 L=0.15
 W=1.5
@@ -183,7 +182,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W 1.5u: fol falls soon after x rises} 640 0 0 0 0.2 0.2 {}
+T {W 1.5u: kn rises soon after x rises} 640 0 0 0 0.2 0.2 {}
 N 580 -100 580 -40 {lab=x}
 N 580 -40 580 20 {lab=x}
 N 540 -40 580 -40 {lab=x}
@@ -276,7 +275,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {fol rises as the output NMOS turns on} 1440 -280 0 0 0.2 0.2 {}
+T {kn falls as the output NMOS turns on} 1440 -280 0 0 0.2 0.2 {}
 N 1380 -380 1380 -320 {lab=gn}
 N 1380 -320 1380 -260 {lab=gn}
 N 1340 -320 1380 -320 {lab=gn}
@@ -293,52 +292,6 @@ N 1420 -230 1440 -230 {lab=vss}
 C {lab_pin.sym} 1440 -230 0 1 {name=l40 sig_type=std_logic lab=vss}
 N 1420 -260 1440 -260 {lab=vss}
 C {lab_pin.sym} 1440 -260 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -380 0 0 {name=MPFD
-L=0.15
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {W 4/2u: 0.29 pF follower MIM} 1740 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -260 0 0 {name=MNFD
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {W 4/2u: 0.29 pF follower MIM} 1740 -280 0 0 0.2 0.2 {}
-N 1680 -380 1680 -320 {lab=kn}
-N 1680 -320 1680 -260 {lab=kn}
-N 1640 -320 1680 -320 {lab=kn}
-C {lab_pin.sym} 1640 -320 0 0 {name=l42 sig_type=std_logic lab=kn}
-N 1720 -350 1720 -320 {lab=fol}
-N 1720 -320 1720 -290 {lab=fol}
-N 1720 -320 1760 -320 {lab=fol}
-C {lab_pin.sym} 1760 -320 0 1 {name=l43 sig_type=std_logic lab=fol}
-N 1720 -410 1740 -410 {lab=vdd}
-C {lab_pin.sym} 1740 -410 0 1 {name=l44 sig_type=std_logic lab=vdd}
-N 1720 -380 1740 -380 {lab=vdd}
-C {lab_pin.sym} 1740 -380 0 1 {name=l45 sig_type=std_logic lab=vdd}
-N 1720 -230 1740 -230 {lab=vss}
-C {lab_pin.sym} 1740 -230 0 1 {name=l46 sig_type=std_logic lab=vss}
-N 1720 -260 1740 -260 {lab=vss}
-C {lab_pin.sym} 1740 -260 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MPWK
 L=0.15
 W=2
@@ -547,7 +500,7 @@ N 1020 280 1040 280 {lab=vdd}
 C {lab_pin.sym} 1040 280 0 1 {name=l79 sig_type=std_logic lab=vdd}
 N 1020 310 1040 310 {lab=vdd}
 C {lab_pin.sym} 1040 310 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {Output NMOS gate, held on until fol has fallen} 600 760 0 0 0.3 0.3 {}
+T {Output NMOS gate, held on until kn has risen} 600 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 840 0 0 {name=MPGNO
 L=1.5
 W=0.42
@@ -631,7 +584,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {gate kn: NMOS off once fol has fallen} 640 1180 0 0 0.2 0.2 {}
+T {gate kn: NMOS off once kn has risen} 640 1180 0 0 0.2 0.2 {}
 N 580 1200 560 1200 {lab=kn}
 C {lab_pin.sym} 560 1200 0 0 {name=l93 sig_type=std_logic lab=kn}
 N 620 1170 640 1170 {lab=gnom}
@@ -654,7 +607,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W 6u, near MNOUT: gn keeps its load, fol its timing} 1040 820 0 0 0.2 0.2 {}
+T {W 6u, near MNOUT: gn keeps its load and timing} 1040 820 0 0 0.2 0.2 {}
 N 980 840 960 840 {lab=gn}
 C {lab_pin.sym} 960 840 0 0 {name=l97 sig_type=std_logic lab=gn}
 N 1020 810 1040 810 {lab=vss}

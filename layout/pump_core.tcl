@@ -5,31 +5,28 @@
 # ---------------------------------------------------------------------------
 # Device sizes
 # ---------------------------------------------------------------------------
-# Transistors: kind, total W (um), fingers. Capacitors: side of the square
-# MIM (um).
-
-set gate_length 0.5
+# Transistors: kind, total W (um), fingers, oxide (thick g5v0d10v5 or thin
+# LVT). Capacitors: side of the square MIM (um).
 
 set fet_size {
-    MT   {nfet  10  2}
-    MXL  {nfet  16  2}
-    MXH  {nfet  16  2}
-    MP   {pfet  20  4}
-    MWH  {pfet  24  2}
-    MWL  {pfet  24  2}
-    MC   {pfet   2  1}
-    MS   {pfet   1  1}
-    MF   {pfet   2  1}
-    MG   {pfet   2  1}
+    MT   {nfet  10  2  thick}
+    MXL  {nfet  24  2  lvt}
+    MXH  {nfet  16  2  lvt}
+    MP   {pfet  20  4  thick}
+    MWH  {pfet  36  4  thick}
+    MWL  {pfet  48  4  lvt}
+    MC   {pfet   2  1  lvt}
+    MS   {pfet   1  1  lvt}
+    MSW  {pfet   1  1  lvt}
+    MG   {pfet   2  1  lvt}
 }
 
 set mim_size {
     C3   44.6
     C1   14.0
-    C5   12.0
     C7   12.0
-    CK    4.5
-    CN    3.0
+    CK    3.0
+    CN    8.5
 }
 
 # ---------------------------------------------------------------------------
@@ -44,23 +41,27 @@ set pwell_space    1.2     ;# guard ring to the deep n-well ring
 set ring_outside   0.5     ;# deep n-well ring beyond the deep n-well edge
 set ring_inside    1.5     ;# deep n-well ring inside the deep n-well edge
 set dnw_space      4.7     ;# deep n-well to the switched n-wells
-set tap_space      2.2     ;# switched n-well to the substrate tap
+set nwell_gap      2.0     ;# thick-oxide n-well to the LVT n-well
+set tap_space      1.6     ;# switched n-well to the substrate tap
 set tap_length     8.0
 set plate_gap      2.5     ;# between the capacitors of the two halves
 set mim_gap        1.5
 set row_gap        2.0
 set bus_pitch      0.9
-set bus_count      12
+set bus_count      10
 set bus_clearance  0.7     ;# top bus level to the clamp n-well
 
-# Generator geometry, from the kit's rules for g5v0d10v5 devices: finger
-# pitch beyond the gate, guard ring beyond the fingers, gate pad beyond the
-# diffusion, and the bottom-plate contact margin and offset of the MIM.
+# Generator geometry of the kit's g5v0d10v5 and LVT devices: gate length,
+# finger pitch beyond the gate, guard ring beyond the fingers, gate pad
+# beyond the diffusion, and the bottom-plate contact margin and offset of
+# the MIM.
+set gate_length    {thick 0.5   lvt 0.35}
 set finger_extra   0.29
-set ring_x_extra   0.67
-set ring_y_extra   {nfet 0.965 pfet 1.01}
+set ring_x_extra   {thick 0.67  lvt 0.57}
+set ring_y_extra   {thick {nfet 0.965 pfet 1.01} lvt {nfet 0.785 pfet 0.83}}
 set pad_offset     {nfet 0.16  pfet 0.205}
-set tap_half       0.145
+set tap_half       {thick 0.145 lvt 0.085}
+set generator      {thick g5v0d10v5 lvt 01v8_lvt}
 set plate_margin   0.2
 set mim_margin     1.86
 set mim_offset     0.73
@@ -148,14 +149,16 @@ proc size_of {base} {
 
 proc fet_width {base} {
     global gate_length finger_extra ring_x_extra tap_half
-    lassign [size_of $base] kind total fingers
-    return [expr {$fingers * ($gate_length + $finger_extra) + 2 * ($ring_x_extra + $tap_half)}]
+    lassign [size_of $base] kind total fingers oxide
+    return [expr {$fingers * ([dict get $gate_length $oxide] + $finger_extra)
+                  + 2 * ([dict get $ring_x_extra $oxide] + [dict get $tap_half $oxide])}]
 }
 
 proc fet_height {base} {
     global ring_y_extra tap_half
-    lassign [size_of $base] kind total fingers
-    return [expr {$total / double($fingers) + 2 * ([dict get $ring_y_extra $kind] + $tap_half)}]
+    lassign [size_of $base] kind total fingers oxide
+    return [expr {$total / double($fingers)
+                  + 2 * ([dict get $ring_y_extra $oxide $kind] + [dict get $tap_half $oxide])}]
 }
 
 proc finger_width {base} {
@@ -164,15 +167,16 @@ proc finger_width {base} {
 }
 
 proc place_fet {name base u y} {
-    global gate_length side device finger_extra ring_x_extra ring_y_extra pad_offset
-    lassign [size_of $base] kind total fingers
+    global gate_length side device finger_extra ring_x_extra ring_y_extra pad_offset generator
+    lassign [size_of $base] kind total fingers oxide
     set w [finger_width $base]
-    set pitch [expr {$gate_length + $finger_extra}]
-    set xhalf [expr {$fingers * $pitch / 2.0 + $ring_x_extra}]
-    set yhalf [expr {$w / 2.0 + [dict get $ring_y_extra $kind]}]
+    set length [dict get $gate_length $oxide]
+    set pitch [expr {$length + $finger_extra}]
+    set xhalf [expr {$fingers * $pitch / 2.0 + [dict get $ring_x_extra $oxide]}]
+    set yhalf [expr {$w / 2.0 + [dict get $ring_y_extra $oxide $kind]}]
     mark [expr {$u - $side * $xhalf}] [expr {$y - $yhalf}]
-    magic::gencell sky130::sky130_fd_pr__${kind}_g5v0d10v5 $name \
-        w $w l $gate_length nf $fingers
+    magic::gencell sky130::sky130_fd_pr__${kind}_[dict get $generator $oxide] $name \
+        w $w l $length nf $fingers
     dict set device $name [dict create w $w nf $fingers u $u y $y pitch $pitch \
         xhalf $xhalf yhalf $yhalf pad [dict get $pad_offset $kind]]
 }
@@ -267,7 +271,8 @@ set dnw_edge [expr {$u_mxl + [fet_width MXL] / 2.0 + $pwell_space + $ring_inside
 set nwell_low [expr {$dnw_edge + $dnw_space}]
 set u_mwh [expr {$nwell_low + $well_margin + [fet_width MWH] / 2.0}]
 set u_mp  [expr {$u_mwh + ([fet_width MWH] + [fet_width MP]) / 2.0 + $device_gap}]
-set u_mwl [expr {$u_mp + ([fet_width MP] + [fet_width MWL]) / 2.0 + $device_gap}]
+set nwell_split [expr {$u_mp + [fet_width MP] / 2.0 + $well_margin}]
+set u_mwl [expr {$nwell_split + $nwell_gap + $well_margin + [fet_width MWL] / 2.0}]
 set nwell_high [expr {$u_mwl + [fet_width MWL] / 2.0 + $well_margin}]
 set u_vss [expr {$nwell_high + $tap_space}]
 
@@ -288,17 +293,16 @@ set level_well [expr {$y1 + $step}]
 set bus_low [expr {$y1 + $row1_half + $bus_pitch}]
 
 # Row 2: clamp pairs and start clamps in the n-well at vss
-set row2_half [expr {max([fet_height MC], [fet_height MS], [fet_height MF], [fet_height MG]) / 2.0 \
+set row2_half [expr {max([fet_height MC], [fet_height MS], [fet_height MSW], [fet_height MG]) / 2.0 \
                      + $well_margin}]
 set y2 [expr {[level $bus_count] + $bus_clearance + $row2_half}]
 set u_mc [expr {$clamp_gap / 2.0 + [fet_width MC] / 2.0}]
 set u_ms [expr {$u_mc + ([fet_width MC] + [fet_width MS]) / 2.0 + $clamp_gap}]
-set u_mf [expr {$u_ms + ([fet_width MS] + [fet_width MF]) / 2.0 + $clamp_gap}]
-set u_mg [expr {$u_mf + ([fet_width MF] + [fet_width MG]) / 2.0 + $clamp_gap}]
+set u_msw [expr {$u_ms + ([fet_width MS] + [fet_width MSW]) / 2.0 + $clamp_gap}]
+set u_mg [expr {$u_msw + ([fet_width MSW] + [fet_width MG]) / 2.0 + $clamp_gap}]
 set vss_well_high [expr {$u_mg + [fet_width MG] / 2.0 + $well_margin}]
 set stub_gate [expr {($u_mc + [fet_width MC] / 2.0 + $u_ms - [fet_width MS] / 2.0) / 2.0}]
-set stub_fol  [expr {($u_ms + [fet_width MS] / 2.0 + $u_mf - [fet_width MF] / 2.0) / 2.0}]
-set stub_wg   [expr {($u_mf + [fet_width MF] / 2.0 + $u_mg - [fet_width MG] / 2.0) / 2.0}]
+set stub_wg   [expr {($u_msw + [fet_width MSW] / 2.0 + $u_mg - [fet_width MG] / 2.0) / 2.0}]
 set level_signal [expr {$y2 - 0.5}]
 set level_vss    [expr {$y2 + 0.5}]
 
@@ -312,15 +316,15 @@ set top_low [expr {$y2 + $row2_half + $mim_gap}]
 
 proc half {h} {
     global mim_size
-    global u_mxh u_mt u_mxl u_mwh u_mp u_mwl u_mc u_ms u_mf u_mg u_vss
-    global dnw_edge dnw_half nwell_low nwell_high nwell_half vss_well_high row2_half
+    global u_mxh u_mt u_mxl u_mwh u_mp u_mwl u_mc u_ms u_msw u_mg u_vss
+    global dnw_edge dnw_half nwell_low nwell_split nwell_gap nwell_high nwell_half vss_well_high row2_half
     global ring_outside ring_inside strip_half pwell_space tap_length row_gap plate_margin
     global y1 y2 c3_y top_low mim_low mim_gap
     global level_pump level_mid level_well level_signal level_vss
-    global stub_gate stub_fol stub_wg
+    global stub_gate stub_wg
     set H [string toupper $h]
-    lassign [expr {$h eq "a" ? {clk1 clk3 clk5 clk7} : {clk2 clk4 clk6 clk8}}] \
-        clk_gate clk_pump clk_fol clk_wg
+    lassign [expr {$h eq "a" ? {clk1 clk3 clk7} : {clk2 clk4 clk8}}] \
+        clk_gate clk_pump clk_wg
 
     # Deep n-well and its ring
     set top [expr {$y1 + $dnw_half}]
@@ -349,7 +353,11 @@ proc half {h} {
     rect nwell [expr {-$strip_half}] $bottom $strip_half $top
 
     # Switched n-well and the clamp n-well at vss
-    rect nwell $nwell_low [expr {$y1 - $nwell_half}] $nwell_high [expr {$y1 + $nwell_half}]
+    # The LVT hold device takes an n-well of its own, joined in metal, because
+    # an n-well with a g5v0d10v5 PMOS is covered by the high-voltage implant.
+    rect nwell $nwell_low [expr {$y1 - $nwell_half}] $nwell_split [expr {$y1 + $nwell_half}]
+    rect nwell [expr {$nwell_split + $nwell_gap}] [expr {$y1 - $nwell_half}] \
+               $nwell_high [expr {$y1 + $nwell_half}]
     rect nwell -0.5 [expr {$y2 - $row2_half}] $vss_well_high [expr {$y2 + $row2_half}]
 
     # Substrate tap
@@ -417,12 +425,19 @@ proc half {h} {
     via2 $u_mp  [level 6]
     via2 $u_mwl [level 1]
 
+    # The LVT gate pads are too small for metal 1 on their own, so the
+    # unused side is strapped as well.
+    foreach name [list MXH$H MXL$H MWL$H] {
+        gate $name bottom 0
+    }
+
     # Kick capacitors beside row 1, bottom plates on pump_a
     set u_kick [expr {$u_vss + $row_gap}]
-    place_mim CK$H CK $u_kick $level_well out
     set cn_side [dict get $mim_size CN]
+    set ck_side [dict get $mim_size CK]
+    place_mim CK$H CK [expr {$u_kick + $cn_side - $ck_side}] [expr {$level_well + 1.0}] out
     set cn_y [expr {[cap CK$H bottom] - $row_gap - $cn_side / 2.0 - $plate_margin}]
-    place_mim CN$H CN [expr {$u_kick + ([cap CK$H w] - $cn_side) / 2.0}] $cn_y out
+    place_mim CN$H CN $u_kick $cn_y out
 
     # The plates join through their m4 contact strips, because m3 between
     # them would come within 1.34 um of the other capacitor (capm.11)
@@ -448,12 +463,12 @@ proc half {h} {
 
     place_fet MC$H MC $u_mc $y2
     place_fet MS$H MS $u_ms $y2
-    place_fet MF$H MF $u_mf $y2
+    place_fet MSW$H MSW $u_msw $y2
     place_fet MG$H MG $u_mg $y2
 
     # Sources and drains: inner column, outer column
     foreach {name inner outer} [list MC$H vss signal  MS$H signal vss \
-                                     MF$H signal vss  MG$H signal vss] {
+                                     MSW$H signal vss  MG$H signal vss] {
         drain $name 0 [set level_$inner]
         drain $name 1 [set level_$outer]
         body $name in $level_vss
@@ -461,24 +476,25 @@ proc half {h} {
     }
     hwire m2 -0.5 $u_vss $level_vss 0.16
     hwire m2 [column MC$H 1] [column MS$H 0] $level_signal 0.16
-    hwire m2 $stub_fol [column MF$H 0] $level_signal 0.16
-    hwire m2 $stub_wg [column MG$H 0] $level_signal 0.16
+    hwire m2 [column MSW$H 0] [column MG$H 0] $level_signal 0.16
 
-    # Start clamp gate tied to its own guard ring
-    set y [gate MS$H bottom 0]
-    set ring_y [expr {$y2 - [fet MS$H yhalf]}]
-    mcon $u_ms $ring_y
-    vwire m1 $u_ms $ring_y $y 0.175
+    # Start clamp gates tied to their own guard rings
+    foreach {name u} [list MS$H $u_ms MSW$H $u_msw] {
+        set y [gate $name bottom 0]
+        set ring_y [expr {$y2 - [fet $name yhalf]}]
+        mcon $u $ring_y
+        vwire m1 $u $ring_y $y 0.175
+    }
 
     # Clamp gates and boosted-node drains, down into the bus
-    gate_stub MC$H bottom [level 11]
-    gate_stub MF$H bottom [level 7]
-    gate_stub MG$H bottom [level 9]
+    foreach name [list MC$H MS$H MSW$H MG$H] {
+        gate $name top 0
+    }
+    gate_stub MC$H bottom [level 9]
+    gate_stub MG$H bottom [level 7]
     vwire m2 $stub_gate $level_signal [level 6] 0.19
-    vwire m2 $stub_fol $level_signal [level 4] 0.19
     vwire m2 $stub_wg $level_signal [level 5] 0.19
     via2 $stub_gate [level 6]
-    via2 $stub_fol [level 4]
     via2 $stub_wg [level 5]
 
     # ------------------------------------------------------------------
@@ -486,7 +502,7 @@ proc half {h} {
     # ------------------------------------------------------------------
 
     set u_low $mim_low
-    foreach {base clk k} [list C1 $clk_gate 6  C5 $clk_fol 4  C7 $clk_wg 5] {
+    foreach {base clk k} [list C1 $clk_gate 6  C7 $clk_wg 5] {
         set y [expr {$top_low + [dict get $mim_size $base] / 2.0 + $plate_margin}]
         place_mim $base$H $base $u_low $y in
         set u_drop [cap $base$H centre]
@@ -498,7 +514,7 @@ proc half {h} {
         set u_low [expr {[cap $base$H high] + $mim_gap}]
     }
     hwire m3 $stub_gate [expr {max($u_mp, $drop(C1))}] [level 6] 0.22
-    hwire m3 $stub_fol [expr {max($u_mxl, $drop(C5))}] [level 4] 0.22
+    hwire m3 0.0 $u_mxl [level 4] 0.22
     hwire m3 $stub_wg [expr {max($u_mwh, $drop(C7))}] [level 5] 0.22
 
     pin pwell_$h m2 [expr {($u_mxh + $u_mt) / 2.0}] $level_well
@@ -518,16 +534,14 @@ proc cross {k from to} {
 }
 
 proc centre {} {
-    global side u_mxh u_mt u_mc u_mf u_mg stub_gate stub_fol stub_wg
+    global side u_mxh u_mt u_mc u_mg stub_gate stub_wg
     set side 1
     cross 2  [expr {-$u_mxh}] $u_mt
     cross 3  $u_mxh [expr {-$u_mt}]
-    cross 7  [expr {-$stub_fol}] $u_mf
-    cross 8  $stub_fol [expr {-$u_mf}]
-    cross 9  [expr {-$stub_wg}] $u_mg
-    cross 10 $stub_wg [expr {-$u_mg}]
-    cross 11 [expr {-$stub_gate}] $u_mc
-    cross 12 $stub_gate [expr {-$u_mc}]
+    cross 7  [expr {-$stub_wg}] $u_mg
+    cross 8  $stub_wg [expr {-$u_mg}]
+    cross 9  [expr {-$stub_gate}] $u_mc
+    cross 10 $stub_gate [expr {-$u_mc}]
 }
 
 # ---------------------------------------------------------------------------
@@ -546,6 +560,8 @@ centre
 
 set side 1
 pin vbb m2 0.0 $level_mid
+vwire m2 0.0 $level_mid [level 4] 0.19
+via2 0.0 [level 4]
 pin vss m2 0.0 $level_vss
 vwire m1 0.0 [expr {$y1 + $dnw_half - 0.5}] [expr {$y1 + $dnw_half + 0.3}] 0.25
 pin vdd m1 0.0 [expr {$y1 + $dnw_half + 0.3}]
@@ -555,18 +571,18 @@ pin vdd m1 0.0 [expr {$y1 + $dnw_half + 0.3}]
 # ---------------------------------------------------------------------------
 # Every well is a rectangle, so its size follows from the floorplan.
 
-proc report {name width height} {
+proc report {name width height {pieces 1}} {
     puts [format "well %s area_um2 = %.1f perim_um = %.1f" $name \
-        [expr {$width * $height}] [expr {2 * ($width + $height)}]]
+        [expr {$width * $height}] [expr {2 * ($width + $pieces * $height)}]]
 }
 
 set pwell_width [expr {$dnw_edge - $ring_inside - $strip_half}]
 set pwell_height [expr {2 * ($dnw_half - $ring_inside)}]
-set nwell_width [expr {$nwell_high - $nwell_low}]
+set nwell_width [expr {$nwell_high - $nwell_low - $nwell_gap}]
 report pwell_a $pwell_width $pwell_height
 report pwell_b $pwell_width $pwell_height
-report nwell_a $nwell_width [expr {2 * $nwell_half}]
-report nwell_b $nwell_width [expr {2 * $nwell_half}]
+report nwell_a $nwell_width [expr {2 * $nwell_half}] 2
+report nwell_b $nwell_width [expr {2 * $nwell_half}] 2
 report dnwell [expr {2 * $dnw_edge}] [expr {2 * $dnw_half}]
 
 # ---------------------------------------------------------------------------

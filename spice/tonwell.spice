@@ -16,11 +16,11 @@
 .subckt tonwell_analog vdd vss vbb vref clk range det
 xbias    ibias vdd vss                      bias
 xdet     vref range vbb det ibias vdd vss   detector
-xclkgen  clk det clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vdd vss clkgen
-xpump    clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 vbb vdd vss
+xclkgen  clk det clk1 clk2 clk3 clk4 clk7 clk8 vdd vss clkgen
+xpump    clk1 clk2 clk3 clk4 clk7 clk8 vbb vdd vss
 +        pwell_a pwell_b nwell_a nwell_b    pump_core
 xwells   pwell_a pwell_b nwell_a nwell_b vdd vss pump_wells
-xwires   clk1 clk2 clk3 clk4 clk5 clk6 clk7 clk8 det ibias vbb vss tonwell_wires
+xwires   clk1 clk2 clk3 clk4 clk7 clk8 det ibias vbb vss tonwell_wires
 .ends tonwell_analog
 
 * ---------------------------------------------------------------------------

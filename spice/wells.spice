@@ -45,11 +45,11 @@
 
 .subckt pump_wells pwell_a pwell_b nwell_a nwell_b vdd vss
 * p-well to deep n-well
-dpwa     pwell_a  vdd      tonwell_pw2dn  area=182.1 pj=54.1
-dpwb     pwell_b  vdd      tonwell_pw2dn  area=182.1 pj=54.1
+dpwa     pwell_a  vdd      tonwell_pw2dn  area=212.9 pj=58.7
+dpwb     pwell_b  vdd      tonwell_pw2dn  area=212.9 pj=58.7
 * substrate to n-well
-dnwa     vss      nwell_a  tonwell_ps2nw  area=229.7 pj=60.6
-dnwb     vss      nwell_b  tonwell_ps2nw  area=229.7 pj=60.6
+dnwa     vss      nwell_a  tonwell_ps2nw  area=256.3 pj=94.2
+dnwb     vss      nwell_b  tonwell_ps2nw  area=256.3 pj=94.2
 * substrate to deep n-well
-ddnw     vss      vdd      tonwell_ps2dn  area=528.9 pj=99.0
+ddnw     vss      vdd      tonwell_ps2dn  area=600.6 pj=101.0
 .ends pump_wells
