@@ -20,7 +20,7 @@ rtap    taps   tap    1k
 * rests while VBB is in regulation.
 xbias   ibias vdd 0                  bias
 xcomp   tap ibias det vdd 0          comparator
-xwires  0 0 0 0 0 0 0 0 det ibias 0 0 tonwell_wires
+xwires  0 0 0 0 0 0 det ibias 0 0 tonwell_wires
 xdwires tap det 0                    detector_wires
 
 * The output device's drain current is read in place of an ammeter on ibias,

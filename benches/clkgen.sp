@@ -56,9 +56,9 @@ vwell   vbb    0      -1.0
 * The bias net has no driver in this bench, so its wire load goes to ground
 * and leaves no floating node for the operating point.
 
-* Start the toggle flip-flops and samplers at rest in half A, because the
-* flip-flops have no reset and a balanced operating point would toggle at
-* the first clock edge.
+* Start the toggle flip-flops and samplers parked with the phase bit low,
+* because the flip-flops have no reset and a balanced operating point
+* would toggle at the first clock edge.
 .ic v(xclkgen.qa)=0              v(xclkgen.qb)=0
 +   v(xclkgen.xphase.phase)=0
 +   v(xclkgen.xtogglea.m1)={vdd}   v(xclkgen.xtoggleb.m1)={vdd}

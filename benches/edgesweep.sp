@@ -30,7 +30,8 @@ xload4  0 clk4 sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
 xload7  0 clk7 sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 xload8  0 clk8 sky130_fd_pr__cap_mim_m3_1 w=12   l=12
 
-* The toggle flip-flops have no reset, so they start at rest in half A.
+* The toggle flip-flops have no reset, so they start parked with the
+* phase bit low.
 .ic v(xclkgen.qa)=0              v(xclkgen.qb)=0
 +   v(xclkgen.xphase.phase)=0
 +   v(xclkgen.xtogglea.m1)={vdd}   v(xclkgen.xtoggleb.m1)={vdd}

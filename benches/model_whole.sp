@@ -33,7 +33,7 @@ cready  ready  0      10f
 * ---------------------------------------------------------------------------
 * The divider's inner nodes start at their settled values for the start
 * level, so the compensation capacitors hold the -1.0 V ratio from the
-* first step. The clock generator starts at rest in half A.
+* first step. The clock generator starts parked with the phase bit low.
 .ic v(vbb)=@start@ v(xtop.xanalog.xdet.tap)=@tap@ v(xtop.xanalog.xdet.xdivider.mid)=@mid@
 .ic v(xtop.xanalog.xclkgen.qa)=0              v(xtop.xanalog.xclkgen.qb)=0
 +   v(xtop.xanalog.xclkgen.xphase.phase)=0

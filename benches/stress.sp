@@ -40,7 +40,7 @@ vwell   vbb    0      pwl(0 0 0.2u 0 2.2u -1.0)
 * starts its rise from at or below VBB as in a real start. A source that
 * held -1.0 V from the first edge would raise a pump node from 0 V while
 * VBB sits at -1.0 V, a state that no start or stop reaches. The toggle
-* flip-flops have no reset, so they start at rest in half A.
+* flip-flops have no reset, so they start parked with the phase bit low.
 .ic v(xpump.gate_a)=0 v(xpump.gate_b)=0
 +   v(xpump.wg_a)=0   v(xpump.wg_b)=0   v(xpump.pump_a)=0 v(xpump.pump_b)=0
 +   v(pwell_a)=0      v(pwell_b)=0      v(nwell_a)=0      v(nwell_b)=0

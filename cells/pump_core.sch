@@ -33,8 +33,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -780 0 0 {name=C7A model=cap_mim_m3_1 W=12
 T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 480 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -810 0 0 {name=l7 lab=wg_a}
 C {lab_pin.sym} 420 -750 0 0 {name=l8 lab=clk7}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=CKA model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
-T {W=L 3u: p-well starts with its pump node} 60 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=CKA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+T {W=L 4.5u: p-well starts with its pump node} 60 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 530 0 0 {name=l9 lab=pwell_a}
 C {lab_pin.sym} 0 590 0 0 {name=l10 lab=pump_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 560 0 0 {name=CNA model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
@@ -263,8 +263,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -780 0 0 {name=C7B model=cap_mim_m3_1 W=1
 T {W=L 12u: 0.29 pF, follower gate swing 0.85 VDD} 1380 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -810 0 0 {name=l59 lab=wg_b}
 C {lab_pin.sym} 1320 -750 0 0 {name=l60 lab=clk8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 560 0 0 {name=CKB model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
-T {W=L 3u: p-well starts with its pump node} 960 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 560 0 0 {name=CKB model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+T {W=L 4.5u: p-well starts with its pump node} 960 490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 530 0 0 {name=l61 lab=pwell_b}
 C {lab_pin.sym} 900 590 0 0 {name=l62 lab=pump_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 560 0 0 {name=CNB model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}

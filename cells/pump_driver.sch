@@ -731,3 +731,26 @@ N 2120 -110 2140 -110 {lab=vdd}
 C {lab_pin.sym} 2140 -110 0 1 {name=l911 sig_type=std_logic lab=vdd}
 N 2120 -80 2140 -80 {lab=vdd}
 C {lab_pin.sym} 2140 -80 0 1 {name=l912 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 70 0 0 {name=MPCKN
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {1/0.5u: holds kn within its rails} 2140 50 0 0 0.2 0.2 {}
+N 2120 100 2140 100 {lab=vdd}
+C {lab_pin.sym} 2140 100 0 1 {name=l913 sig_type=std_logic lab=vdd}
+N 2080 70 2060 70 {lab=kn}
+C {lab_pin.sym} 2060 70 0 0 {name=l914 sig_type=std_logic lab=kn}
+N 2120 40 2140 40 {lab=vdd}
+C {lab_pin.sym} 2140 40 0 1 {name=l915 sig_type=std_logic lab=vdd}
+N 2120 70 2140 70 {lab=vdd}
+C {lab_pin.sym} 2140 70 0 1 {name=l916 sig_type=std_logic lab=vdd}

@@ -19,11 +19,23 @@ the selected level after reset or a change of range, and then stops its
 own clock.
 
 The pump's transfer switches sit in two isolated p-wells over one deep
-n-well, and its precharge switches in two n-wells outside it. Every well is
-switched to the lower (p-well) or higher (n-well) of its pump node and its
-rail by followers whose gates are boosted in phase with their own pump
-node, so no pump junction is forward-biased by more than 0.3 V. Every
-device whose oxide sees more than 1.8 V is a g5v0d10v5 device.
+n-well, and its precharge switches in two n-wells outside it. Each p-well
+is held at the lower of its pump node and VBB by a self-timed pair of LVT
+NMOS, a follower with its gate at VBB and a hold device with its gate on
+the pump node, so it needs no clock and works at any VBB, ground
+included. Each n-well is held at the higher of its pump node and vss by a
+thick-oxide follower, whose gate is a boosted node driven in phase with
+its pump node, and an LVT hold device. No pump junction is forward-biased
+by more than 0.3 V, in operation, at the first burst, at a restart or
+during start-up once vdd has passed 1.2 V. The precharge and transfer
+switches and the n-well followers see up to twice vdd and are g5v0d10v5
+devices; every other device sees at most about 0.95 vdd.
+
+Each enabled clock edge runs one half cycle, from a transfer to the end
+of the next precharge, and the clock generator then parks with every
+boosted-node driver high, so the first edge that a boosted node sees
+after power-up or a stop is a falling one. A half cycle, once begun,
+completes.
 
 The blocks are connected as shown below.
 
@@ -43,8 +55,9 @@ Block      View                             Function
 ========== ================================ ==========================================
 pump_core  xschem schematic, Magic layout   two-phase pump, four MIM capacitors,
                                             switched wells; drawn and extracted
-clkgen     xschem schematic                 Schmitt input, det sampled at each clock
-                                            edge, four pump phases, four follower clocks
+clkgen     eight xschem leaf schematics,    Schmitt input, det sampled at each clock
+           SPICE above them                 edge, parked half cycles, four pump
+                                            phases, two follower clocks
 divider    xschem schematic                 res_high_po string, LVT range switch,
                                             compensating MIM capacitors
 comparator xschem schematic                 hysteretic, PMOS input pair at 0 V

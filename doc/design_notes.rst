@@ -105,6 +105,17 @@ Half cycles reported started and reversed
    the whole-circuit benches keep their 5 ns step (edge sweep bench and
    regulation deck with the clocks saved, fast).
 
+Pump driver kill node below vss
+   With the drawn pump core the stress bench at typical read 2.024 V
+   across the kill inverter's PMOS of the clk3 and clk4 drivers (stress
+   bench, typical; the CI run of commit cdcccb5 also missed the row at
+   typical): when x rises, gn falls in
+   about 0.3 ns through the 1.5 um pull-down, and the gate-drain charge of
+   the 2 um kill NMOS pulls kn 0.22 V below vss before the 0.42/1 PMOS
+   lifts it. A 1/0.5 PMOS capacitor to vdd holds kn, as on the other inner
+   nodes, and the figure is 1.969 V, set by the exclusive-or (stress
+   bench, typical, extracted core).
+
 2. Level detector
 =================
 
@@ -384,6 +395,22 @@ Stress bench started from a state no stop reaches
    record ends with both pump nodes and p-wells at VBB, for the previous
    core as for this one, so the bench now starts there. The pump core's
    thin-oxide devices then see at most 1.70 V (typical) and 1.86 V (fast).
+
+P-well kick lost in the extraction
+   With the core drawn, the first-burst, whole-circuit restart and
+   start-up benches read 302 to 303 mV at slow (CI run of commit
+   cdcccb5), against 254 to 275 mV on the schematic. Each p-well lagged its
+   falling pump node until the LVT follower turned on, about 0.6 V below
+   VBB, and the kick capacitor moved the p-well by only a quarter of the
+   pump edge. Magic extracts 28 fF from each p-well to the deep n-well
+   (its 120 aF/um2 well overlap) on top of the kit's junction model in
+   spice/wells.spice, so the extracted p-well carries that junction
+   twice; the figure is pessimistic, and the core must meet it. The kick
+   capacitor is 4.5 um again (from 3 um), which reads 243 mV at slow
+   (first-burst bench, extracted core) and 259 mV in the whole-circuit
+   restart at slow. With the LVT hold device the rise after a stop no
+   longer lifts the p-well over VBB as it did with 4.5 um before: the
+   restart bench reads 217 to 235 mV at every corner and both levels.
 
 4. Whole circuit
 ================

@@ -25,7 +25,7 @@ set mim_size {
     C3   44.6
     C1   14.0
     C7   12.0
-    CK    3.0
+    CK    4.5
     CN    8.5
 }
 

@@ -27,7 +27,7 @@ The blocks are connected as shown below.
 |------------|-------------------------------------------|--------------------------------------------------------------------------------------|
 | pump_core  | cells/pump_core.sch, layout/pump_core.tcl | two-phase pump, 4.0 pF MIMs, switched wells, self-timed LVT p-well pairs; drawn      |
 | wells      | spice/wells.spice                         | the pump core's well junctions, beside the core                                      |
-| clkgen     | cells/clkgen.sch                          | Schmitt input, det sampled at both clock edges, four phases and four follower clocks |
+| clkgen     | spice/clkgen.spice, eight cells/*.sch     | Schmitt input, det sampled at both clock edges, parked half cycles, four phases, clk7/clk8 |
 | divider    | cells/divider.sch                         | res_high_po string from vref to vbb, LVT range switch                                |
 | comparator | cells/comparator.sch                      | hysteretic comparator, PMOS input at 0 V                                             |
 | bias       | cells/bias.sch                            | beta multiplier with start-up, 0.25 uA                                               |
@@ -46,10 +46,19 @@ p-well follows its pump node only once that node has passed VBB, at any
 level the pump reaches. Each n-well follower takes its gate from a
 boosted node (wg) driven in phase with its own pump node by clk7 or clk8,
 and an LVT hold device with its gate on the pump node returns the n-well
-to vss. clk5 and clk6 remain ports of the core but connect to nothing
-inside it.
-Every bench simulates the extracted core (capacitance only); the other
-analog blocks are schematics with estimated wire loads.
+to vss. The boosted nodes (gate_a, gate_b, wg_a, wg_b) each have an LVT
+clamp pair and an LVT start clamp. Every bench simulates the extracted
+core (capacitance only); the other analog blocks are schematics with
+estimated wire loads.
+
+The clock generator is built from eight leaf schematics (clk_schmitt,
+clk_edges, det_sampler, phase_toggle, phase_xor, gap_delay, gate_driver,
+pump_driver), assembled in spice/clkgen.spice. Each enabled clock edge
+runs one half cycle, from a transfer to the end of the next precharge,
+and the generator then parks with clk1, clk2, clk7 and clk8 high and clk3
+and clk4 low. A parked boosted node therefore rests at its top of 0 V,
+and the first edge that it sees after power-up or any stop is a falling
+one.
 
 The control logic synchronises det in two flip-flops. After reset or a
 change of range it ignores det for 150 clocks (15 us, four time constants
@@ -187,18 +196,19 @@ OPEN.
 
 The following targets are run by hand and are not part of CI.
 
-| Target                 | What it does                                                                                  |
-|------------------------|-----------------------------------------------------------------------------------------------|
-| `make layout`          | draws the pump core in Magic, writes build/gds/pump_core.gds                                  |
-| `make layout-png`      | renders doc/pump_core_layout.png from the GDS with KLayout's Python                           |
-| `make crossed`         | runs each block's shortest bench at eight crossed corners (doc/crossed_corners.rst)           |
-| `make plots`           | runs the datasheet curves' benches, writes doc/*.png and doc/plots.txt                        |
-| `make model-startup`   | model record: vdd and vref ramp over 1 ms, 20 uA (doc/records/model_startup.txt)              |
-| `make model-clockloss` | model record: bench clock lost for 100 us at -1.0 V, 1 uA (doc/records/model_clockloss.txt)   |
-| `make model-loadsteps` | model record: load steps between 1 and 20 uA in both ranges (doc/records/model_loadsteps.txt) |
-| `make model-params`    | renews model/tonwell_typical.svh from a typical run of the model bench                        |
-| `make clock-absent`    | whole circuit with the clock held low from -1.0 V, 0 and 1 uA (doc/datasheet.rst, section 8) |
+| Target                 | What it does                                                                                         |
+|------------------------|------------------------------------------------------------------------------------------------------|
+| `make layout`          | draws the pump core in Magic, writes build/gds/pump_core.gds                                         |
+| `make layout-png`      | renders doc/pump_core_layout.png from the GDS with KLayout's Python                                  |
+| `make crossed`         | runs each block's shortest bench at eight crossed corners (doc/crossed_corners.rst)                  |
+| `make plots`           | runs the datasheet curves' benches, writes doc/*.png and doc/plots.txt                               |
+| `make model-startup`   | model record: vdd and vref ramp over 1 ms, 20 uA (doc/records/model_startup.txt)                     |
+| `make model-clockloss` | model record: bench clock lost for 100 us at -1.0 V, 1 uA (doc/records/model_clockloss.txt)          |
+| `make model-loadsteps` | model record: load steps between 1 and 20 uA in both ranges (doc/records/model_loadsteps.txt)        |
+| `make model-params`    | renews model/tonwell_typical.svh from a typical run of the model bench                               |
+| `make clock-absent`    | whole circuit with the clock held low from -1.0 V, 0 and 1 uA (doc/datasheet.rst, section 8)         |
 | `make longstop`        | clock generator and pump core, 300 ms clock stop and restart at fast (doc/records/longstop_fast.txt) |
+| `make clkgen-split`    | Netgen comparison of the split clock generator against the flat sheet (doc/records/clkgen_split.txt) |
 
 ## 4. Tools
 
@@ -214,18 +224,19 @@ Debian's packages where they are missing.
 
 ## 5. Files
 
-| Path     | Contents                                                                                   |
-|----------|--------------------------------------------------------------------------------------------|
-| cells/   | xschem leaf schematics                                                                     |
-| spice/   | levels above the leaves, the pump core's well junctions and the estimated wire loads       |
-| layout/  | the pump core's Magic script and the picture script                                        |
-| rtl/     | the control logic in SystemVerilog                                                         |
-| model/   | the real-number model of VBB and its typical parameter file, written by benches/model.tcl  |
-| flow/    | the control logic's ORFS configuration, constraints, power grid and netlist script         |
-| benches/ | ngspice decks, one a bench, and their Tcl post scripts                                     |
-| measure/ | Tcl measurement scripts                                                                    |
-| tests/   | known-answer tests (run.tcl), their cases and the planted faults                           |
-| signoff/ | sign-off configurations, the locked limits, the pending list                               |
-| crossed/ | the crossed-corner configuration, its make rules and summary                               |
-| plots/   | the generator of the datasheet curves                                                      |
-| doc/     | design review, design notes, crossed-corner results, layout picture, curves, model records |
+| Path          | Contents                                                                                   |
+|---------------|--------------------------------------------------------------------------------------------|
+| cells/        | xschem leaf schematics                                                                     |
+| spice/        | levels above the leaves, the pump core's well junctions and the estimated wire loads       |
+| layout/       | the pump core's Magic script and the picture script                                        |
+| rtl/          | the control logic in SystemVerilog                                                         |
+| model/        | the real-number model of VBB and its typical parameter file, written by benches/model.tcl  |
+| flow/         | the control logic's ORFS configuration, constraints, power grid and netlist script         |
+| benches/      | ngspice decks, one a bench, and their Tcl post scripts                                     |
+| measure/      | Tcl measurement scripts                                                                    |
+| tests/        | known-answer tests (run.tcl), their cases and the planted faults                           |
+| signoff/      | sign-off configurations, the locked limits, the pending list                               |
+| out_of_reach/ | one record an attempt at a row left unmet: what changed, the run, the figure               |
+| crossed/      | the crossed-corner configuration, its make rules and summary                               |
+| plots/        | the generator of the datasheet curves                                                      |
+| doc/          | design review, design notes, crossed-corner results, layout picture, curves, model records |
