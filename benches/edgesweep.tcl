@@ -2,37 +2,10 @@
 # edgesweep.tcl -- det edges across clock edges, whole half cycles
 # ---------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script [lsort [glob [file join $root measure *.tcl]]] {
-    source $script
-}
+source [file join [file dirname [info script]] driver.tcl]
 
-proc fail {message} {
-    puts stderr "edgesweep.tcl: $message"
-    exit 1
-}
-
-# Print a figure, or a note where its measurement failed
-proc figure {name format script} {
-    if {[catch {uplevel 1 $script} value]} {
-        puts "note: $name not measured: $value"
-        return
-    }
-    puts "$name = [format $format $value]"
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-}
-set run $::env(SIGNOFF_DIR)
+set run    [spice_folder {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD}]
 set supply $::env(SIGNOFF_VDD)
-file mkdir $run
-
-set channel [open [file join $run .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-close $channel
 
 # ---------------------------------------------------------------------------
 # Placements
@@ -88,21 +61,8 @@ set stop [expr {$lead + $index * $block + $lead}]
 # Run
 # ---------------------------------------------------------------------------
 
-set channel [open [file join $root benches edgesweep.sp] r]
-set lines [split [read $channel] \n]
-close $channel
-set body [string map [list {$ROOT} $root @det@ $points @stop@ ${stop}n @step@ 0.2n] \
-              [join [lrange $lines 1 end] \n]]
-set channel [open [file join $run edgesweep.sp] w]
-puts $channel [lindex $lines 0]
-puts $channel ".include $::env(SIGNOFF_HEADER)"
-puts $channel ".include $::env(SIGNOFF_NETLIST)"
-puts $channel $body
-close $channel
-
-if {[catch {exec sh -c "cd '$run' && exec ngspice -b edgesweep.sp >edgesweep.log 2>&1"} message]} {
-    fail "ngspice on edgesweep.sp failed ($message), see edgesweep.log"
-}
+deck edgesweep.sp edgesweep [list det $points stop ${stop}n step 0.2n]
+run_deck edgesweep
 if {[catch {wave::read [file join $run edgesweep.txt]} record]} {
     fail $record
 }

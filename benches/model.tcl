@@ -3,10 +3,7 @@
 # ---------------------------------------------------------------------------
 # tclsh benches/model.tcl model | levelmodel | record NAME | params RUN_DIR
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script [lsort [glob [file join $root measure *.tcl]]] {
-    source $script
-}
+source [file join [file dirname [info script]] driver.tcl]
 
 # Runs started in the background, ended by fail
 set running {}
@@ -34,29 +31,6 @@ proc say {name format value} {
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-
-# Copy a deck template into the run folder with the corner's models and
-# cells after its title line and its @tokens@ filled in
-proc deck {template name tokens} {
-    global root run
-    set channel [open [file join $root benches $template] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set map [list {$ROOT} $root]
-    dict for {token value} $tokens {
-        lappend map @$token@ $value
-    }
-    set body [string map $map [join [lrange $lines 1 end] \n]]
-    if {[regexp {@[a-z_]+@} $body token]} {
-        error "$template: $token has no value"
-    }
-    set channel [open [file join $run $name.sp] w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel $body
-    close $channel
-}
 
 # Start ngspice on a deck in the run folder; spice_wait ends it
 proc spice_start {name} {
@@ -598,19 +572,7 @@ proc bench_record {name} {
 set mode [lindex $argv 0]
 switch -- $mode {
     model - levelmodel {
-        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VREF} {
-            if {![info exists ::env($name)]} {
-                fail "$name is not set"
-            }
-        }
-        set run $::env(SIGNOFF_DIR)
-        file mkdir $run
-
-        # ngspice reads its start-up file from the folder it runs in
-        set channel [open [file join $run .spiceinit] w]
-        puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-        close $channel
-
+        set run [spice_folder {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VREF}]
         bench_$mode
     }
     record {

@@ -82,6 +82,17 @@ proc junctions_from_first_edge {record pump wells} {
     return [dict get $worst mv]
 }
 
+# Junction figure from the first clock edge, and VBB at the end
+proc first_edge_figures {name pump wells} {
+    set record [load_record $name]
+    figure junction_forward_mv %.0f {
+        junctions_from_first_edge $record $pump $wells
+    }
+    figure vbb_end_v %.4f {
+        lindex [wave::column $record v(vbb)] end
+    }
+}
+
 # ---------------------------------------------------------------------------
 # Bias settling
 # ---------------------------------------------------------------------------

@@ -2,51 +2,16 @@
 # stress.tcl -- worst oxide voltages of the simulated netlist
 # ---------------------------------------------------------------------------
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-foreach script [lsort [glob [file join $root measure *.tcl]]] {
-    source $script
-}
+source [file join [file dirname [info script]] driver.tcl]
 
-proc fail {message} {
-    puts stderr "stress.tcl: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set"
-    }
-}
-set run $::env(SIGNOFF_DIR)
-file mkdir $run
-
-# ngspice reads its start-up file from the folder it runs in
-set channel [open [file join $run .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-close $channel
+set run [spice_folder {SIGNOFF_HEADER SIGNOFF_NETLIST}]
 
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
 
-proc write_deck {lines save control} {
-    global run
-    set body [string map [list {$ROOT} $::root @save@ $save @control@ $control] \
-                  [join [lrange $lines 1 end] \n]]
-    set channel [open [file join $run stress.sp] w]
-    puts $channel [lindex $lines 0]
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel $body
-    close $channel
-}
-
-set channel [open [file join $root benches stress.sp] r]
-set template [split [read $channel] \n]
-close $channel
-
 # Devices of the deck as written, the kit's models left out
-write_deck $template "" ""
+deck stress.sp stress {save "" control ""}
 set skip [list [file normalize $::env(SIGNOFF_HEADER)]]
 if {[catch {stress::devices [stress::cards [file join $run stress.sp] $skip]} devices]} {
     fail $devices
@@ -57,18 +22,14 @@ set save {}
 foreach node [stress::nodes $pairs] {
     lappend save "+ v($node)"
 }
-write_deck $template ".save v(vdd)\n[join $save \n]" [join [stress::control $pairs] \n]
+deck stress.sp stress [list save ".save v(vdd)\n[join $save \n]" \
+                          control [join [stress::control $pairs] \n]]
 
 # ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
-if {[catch {exec sh -c "cd '$run' && exec ngspice -b stress.sp >stress.log 2>&1"} message]} {
-    fail "ngspice on stress.sp failed ($message), see stress.log"
-}
-set channel [open [file join $run stress.log] r]
-set log [read $channel]
-close $channel
+set log [run_deck stress]
 foreach line [split $log \n] {
     if {[regexp -nocase {timestep too small|aborted|simulation interrupted} $line]} {
         fail "ngspice: [string trim $line]"

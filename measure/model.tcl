@@ -66,7 +66,8 @@ proc model::packet_delay {times current edges half} {
         set t0 [lindex $times 0]
         set i0 [lindex $current 0]
         foreach t1 [lrange $times 1 end] i1 [lrange $current 1 end] {
-            if {$t1 > $edge && $t0 < $edge + $half} {
+            # ngspice writes two samples at one time at a breakpoint
+            if {$t1 > $t0 && $t1 > $edge && $t0 < $edge + $half} {
                 set a [expr {max($t0, $edge)}]
                 set b [expr {min($t1, $edge + $half)}]
                 set ia [expr {$i0 + ($i1 - $i0) * ($a - $t0) / ($t1 - $t0)}]

@@ -13,8 +13,8 @@ localparam real PUMP_PERIOD        = 1e-07;          // clock period of the pump
 // held VBB, V
 real PUMP_VBB [0:5] = '{-0.2, -0.5, -0.8, -1.0, -1.15, -1.3};
 // current into VBB, pumping continuously, A
-real PUMP_A   [0:5] = '{9.22921e-05, 8.72982e-05, 7.71959e-05, 6.17288e-05, 4.85383e-05, 3.53164e-05};
-localparam real PACKET_DELAY       = 1.13498e-08;    // clock edge to the centroid of its transfer, s
+real PUMP_A   [0:5] = '{9.57e-05, 8.40429e-05, 7.02297e-05, 5.67549e-05, 4.33348e-05, 2.93233e-05};
+localparam real PACKET_DELAY       = 9.16591e-09;    // clock edge to the centroid of its transfer, s
 
 // Divider
 localparam real DIVIDER_0V5_AT_0V5 = 5.82927e-07;    // string current, -0.5 V range, VBB -0.5 V, A
@@ -34,5 +34,5 @@ localparam real TRIP_FALL_0V5      = -0.492802;      // VBB where det falls, -0.
 localparam real TRIP_RISE_0V5      = -0.484151;      // VBB where det rises, -0.5 V range, V
 localparam real TRIP_FALL_1V0      = -1.00138;       // VBB where det falls, -1.0 V range, V
 localparam real TRIP_RISE_1V0      = -0.989984;      // VBB where det rises, -1.0 V range, V
-localparam real DELAY_FALL         = 6.1698e-08;     // pump packet across the trip, half of it beyond, s
-localparam real DELAY_RISE         = 7.1525e-08;     // rated load ramp, s
+localparam real DELAY_FALL         = 6.2384e-08;     // pump packet across the trip, half of it beyond, s
+localparam real DELAY_RISE         = 7.1522e-08;     // rated load ramp, s

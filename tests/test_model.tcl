@@ -53,6 +53,13 @@ lassign [packets -1] nt ni
 check_error packet_sign {model::packet_delay $nt $ni {100e-9 150e-9} 50e-9} "*no charge*"
 check_error packet_none {model::packet_delay $pt $pi {} 50e-9} "*no clock edge*"
 
+# The same with one sample repeated at its time, as ngspice writes at a
+# breakpoint
+set k 1120
+set rt [linsert $pt $k [lindex $pt $k]]
+set ri [linsert $pi $k [lindex $pi $k]]
+check packet_repeated_time {model::packet_delay $rt $ri {100e-9 150e-9 200e-9} 50e-9} $centroid 0.05e-9
+
 # First edge after a start, from either list in either order
 check first_after {model::first_after 297e-9 {352e-9 452e-9} {402e-9 502e-9}} 55e-9 1e-15
 check first_after_swapped {model::first_after 297e-9 {402e-9 502e-9} {352e-9 452e-9}} 55e-9 1e-15
