@@ -97,6 +97,7 @@ Condition                 Value
 ========================= =================================================
 Supply                    1.62 to 1.98 V (rows at 1.2 V and 1.0 V, typical)
 Temperature               0 to 70 C
+Supply ramp               0 to vdd in 10 us or longer
 Clock                     10 MHz, vdd swing, 1 ns edges, 1 kOhm source
 Reference                 1.0 V, 1 kOhm source
 Load                      200 pF with a 1 to 20 uA leakage toward 0 V
@@ -105,11 +106,18 @@ Sign-off corners          typical tt 1.80 V 25 C; slow ss 1.62 V 0 C, low
                           high resistors and capacitors
 ========================= =================================================
 
+A rising supply lifts each parked boosted node through its capacitor, and
+the LVT start clamps carry that current, which grows with the ramp rate.
+With the 10 us ramp of the start-up bench no pump junction is forward-biased
+by more than SLOT_STARTUP once vdd has passed 1.2 V; below 1.2 V the
+followers have no drive and the junctions conduct nanoamps (design review,
+R23 and P2). A faster ramp is not characterised.
+
 4. Electrical characteristics
 =============================
 
 The figures below come from ``signoff run signoff/tonwell.toml`` of
-``.ci/run`` on a clean clone of this release (2026-12-20, 2458 s on
+``.ci/run`` on a clean clone of commit e1fc90f (2026-12-21, 2128 s on
 8 cores), unless a row names another run. Each gives the worst value over
 the corners that its row names. The pump core is simulated from its
 extracted layout (capacitance only) with its well junctions beside it. The
@@ -127,23 +135,23 @@ Row                                     Limit             Worst       Corner    
 ======================================= ================= =========== ================ ====== ======
 regulation, segments in band (typical)  at least 4        4           typical          E      met
 regulation, segments in band            at least 4        4           every corner     E      met
-level, -0.5 V range, 1 and 20 uA        -0.55 to -0.45 V  -0.5128 V   fast             E      met
-level, -1.0 V range, 20 and 1 uA        -1.06 to -0.94 V  -1.0079 V   fast             E      met
+level, -0.5 V range, 1 and 20 uA        -0.55 to -0.45 V  -0.5096 V   fast             E      met
+level, -1.0 V range, 20 and 1 uA        -1.06 to -0.94 V  -1.0146 V   fast             E      met
 level with mismatch, -0.5 V (3 sigma)   -0.55 to -0.45 V  -0.4557 V   slow, 30 samples S      met
-level with mismatch, -1.0 V (3 sigma)   -1.06 to -0.94 V  -0.9503 V   slow, 30 samples S      met
+level with mismatch, -1.0 V (3 sigma)   -1.06 to -0.94 V  -0.9502 V   slow, 30 samples S      met
 trip sigma, -0.5 V                      at most 16.7 mV   10.5 mV     slow, 30 samples S      met
 trip sigma, -1.0 V                      at most 20 mV     14.3 mV     slow, 30 samples S      met
-level error with mismatch, -0.5 V       at most 50 mV     44.4 mV     goal             S      met
-level error with mismatch, -1.0 V       at most 60 mV     50.9 mV     goal             S      met
-pump capacity at -1.0 V, 1.62 V         at least 25 uA    41.44 uA    slow, 70 C       E      met
-supply current, -0.5 V, 1 uA            at most 9 uA      4.286 uA    typical          E      met
-supply current, stretch                 at most 5 uA      4.286 uA    typical          E      met
-VBB start-up after a 10 us ramp         at most 30 us     12.71 us    slow             E      met
+level error with mismatch, -0.5 V       at most 50 mV     41.2 mV     goal             S      met
+level error with mismatch, -1.0 V       at most 60 mV     57.6 mV     goal             S      met
+pump capacity at -1.0 V, 1.62 V         at least 25 uA    35.41 uA    slow, 70 C       E      met
+supply current, -0.5 V, 1 uA            at most 9 uA      4.664 uA    typical          E      met
+supply current, stretch                 at most 5 uA      4.664 uA    typical          E      met
+VBB start-up after a 10 us ramp         at most 30 us     13.51 us    slow             E      met
 bias start-up after the ramp            at most 30 us     6.07 us     fast             E      met
-ripple, -1.0 V, 20 uA                   at most 80 mV     55.0 mV     fast             E      met
-level at 1.2 V, 5 uA                    -0.55 to -0.45 V  -0.4954 V   typical          E      met
+ripple, -1.0 V, 20 uA                   at most 80 mV     46.0 mV     fast             E      met
+level at 1.2 V, 5 uA                    -0.55 to -0.45 V  -0.4937 V   typical          E      met
 level at 1.0 V, 1 uA, stretch           -0.55 to -0.45 V  none        typical          E      missed
-model against transistors, -1.0 V       at most 20 mV     2.9 mV      typical          M, E   met
+model against transistors, -1.0 V       at most 20 mV     2.88 mV     typical          M, E   met
 logic bench failures                    0                 0           Icarus           L, M   met
 logic reset, unknown outputs            0                 0           Icarus           L      met
 logic route violations                  0                 0           flow             L      met
@@ -153,43 +161,57 @@ logic hold slack, 5% derate             at least 0 ns     0.094 ns    flow, fast
 
 The supply current includes no standby current of the control logic,
 which runs in Icarus in the whole circuit (at most 114 nA at typical and
-fast in the ctrl bench). The 1.0 V stretch run stops in ngspice, because
-the clock generator's long-L turn-on devices starve at that supply.
+fast in the ctrl bench). At 1.0 V the run completes but prints no level,
+because no whole det cycle follows its first 3 us; the pump cannot hold
+the level at that supply. At -1.0 V and 20 uA the whole circuit draws
+40.10 uA at typical, 43.34 uA at fast and 43.42 uA at slow (regulation
+bench, not a row).
 
 The rows of this design's own checks are given in the next table.
 
 ======================================= ================= =========== ================ ====== ======
 Row                                     Limit             Worst       Corner           Source Status
 ======================================= ================= =========== ================ ====== ======
-junction forward bias, capacity         at most 300 mV    198 mV      fast             E      met
-junction forward bias, regulation       at most 300 mV    247 mV      slow             E      met
-junction forward bias, supply           at most 300 mV    243 mV      typical          E      met
-junction forward bias, clock stop       at most 300 mV    248 mV      slow, -0.5 V     E      met
+junction forward bias, capacity         at most 300 mV    236 mV      slow             E      met
+junction forward bias, regulation       at most 300 mV    238 mV      slow             E      met
+junction forward bias, supply           at most 300 mV    221 mV      typical          E      met
+junction forward bias, clock stop       at most 300 mV    236 mV      slow, -1.0 V     E      met
+junction forward bias, first burst      at most 300 mV    260 mV      fast             E      met
+junction forward bias, restart          at most 300 mV    236 mV      slow, -1.0 V     E      met
+junction forward bias, whole restart    at most 300 mV    275 mV      fast             E      met
+junction forward bias, start-up         at most 300 mV    238 mV      slow             E      met
+junction forward bias, open circuit     at most 300 mV    218 mV      typical          E      met
+thin-oxide device voltage               at most 1.98 V    2.165 V     fast             E      missed
+thick-oxide device voltage              at most 5.5 V     3.091 V     fast             E      met
+shortest phase pulse, edge sweep        at least 20 ns    20.95 ns    slow             S      met
+half cycles started and reversed        0                 0           every corner     S      met
 well model charge balance               at most 25 nA     6.6 nA      slow             S      met
-whole cycles, first 1 uA window         at least 3        3           fast             E      met
-whole cycles, last 1 uA window          at least 3        4           fast             E      met
+whole cycles, first 1 uA window         at least 3        4           fast             E      met
+whole cycles, last 1 uA window          at least 3        3           fast             E      met
 range switch resistance                 at most 3 kOhm    1150 Ohm    slow             S      met
 divider current at -1.0 V               at most 1.5 uA    1.448 uA    slow             S      met
 comparator delay, 0.05 mV/ns ramp       at most 50 ns     99.97 ns    slow             S      missed
 half cycles per one-edge burst          exactly 1         1           every corner     E      met
-restart after det rises                 at most 50 ns     55.66 ns    slow             E      missed
+restart after det rises                 at most 50 ns     59.6 ns     slow             E      missed
 bias cell start-up, alone               at most 30 us     6.07 us     fast             S      met
-model level, -0.5 V, 1 uA               -0.55 to -0.45 V  -0.5049 V   typical          M      met
-model level, -1.0 V, 20 uA              -1.06 to -0.94 V  -0.9927 V   slow             M      met
+model level, -0.5 V, 1 uA               -0.55 to -0.45 V  -0.5047 V   fast             M      met
+model level, -1.0 V, 20 uA              -1.06 to -0.94 V  -0.9922 V   slow             M      met
 ready set before the range change       at least 1        1           every corner     E, L   met
-ready after the range change            15 to 30 us       15.6 us     fast             E, L   met
+ready after the range change            15 to 30 us       16.3 us     slow             E, L   met
 detector noise, -0.5 V                  at most 1875 uV   707 uV      fast             S      met
 detector noise, -1.0 V                  at most 2500 uV   968 uV      fast             S      met
 logic ready in reset                    at most 180 mV    0.001 mV    slow             S      met
 logic standby current                   at most 200 nA    629.9 nA    slow             S      missed
 ======================================= ================= =========== ================ ====== ======
 
-Four planted faults each turn their row from met to failed in the same
+Five planted faults each turn their row from met to failed in the same
 run: a top divider segment drawn 584 um long instead of 884 um moves the
 model's -0.5 V level out of its band, the bias without its start-up
 branch never starts, the pump core without the n-well strip between its
-transfer p-wells fails LVS, and a control logic that raises ready without
-a det high fails the logic bench.
+transfer p-wells fails LVS, a control logic that raises ready without a
+det high fails the logic bench, and the old clk1 and clk2 pre-driver,
+which kicks its node past the rails, fails the thin-oxide row (2.09 V at
+slow, where the row is met).
 
 5. Control logic
 ================
@@ -211,9 +233,9 @@ The timing of ready is given in the next table, from the regulation bench
 ================================= ========== ========== ==========
 Figure                            Typical    Slow       Fast
 ================================= ========== ========== ==========
-ready rises after reset (us)      21.70      18.50      21.70
+ready rises after reset (us)      19.80      18.70      21.70
 ready falls after the change (ns) 303        303        303
-ready rises after the change (us) 16.2       17.2       15.6
+ready rises after the change (us) 17.9       16.3       17.6
 ================================= ========== ========== ==========
 
 The block is placed and routed by the stock OpenROAD flow (sky130hd), timed
@@ -346,10 +368,10 @@ the next table.
 =================================== ========== ========== ==========
 Figure                              Typical    Slow       Fast
 =================================== ========== ========== ==========
-mean VBB, model (V)                 -0.9964    -0.9920    -1.0051
-mean VBB, transistors (V)           -0.9993    -0.9943    -1.0041
-level error (mV), limit 20          2.90       2.32       0.97
-ripple difference (mV)              3.55       0.97       4.82
+mean VBB, model (V)                 -0.9967    -0.9912    -1.0027
+mean VBB, transistors (V)           -0.9996    -0.9931    -1.0013
+level error (mV), limit 20          2.88       1.91       1.46
+ripple difference (mV)              0.42       1.12       8.84
 divider time constant (us)          2.64       1.90       3.57
 =================================== ========== ========== ==========
 
@@ -360,12 +382,12 @@ next table.
 ========================= ============================================ ===============================================
 Record                    Conditions                                   Result
 ========================= ============================================ ===============================================
-``make model-startup``    vdd and vref ramp over 1 ms, -1.0 V, 20 uA   VBB within 10% of -1.0 V at 923 us, once vref
-                                                                       passes 0.9 V, then -0.9962 V
-``make model-clockloss``  clock lost for 100 us at -1.0 V, 1 uA        VBB peaks at -0.063 V and is back within 10%
-                                                                       of -1.0 V 2.01 us after the clock returns
-``make model-loadsteps``  1 and 20 uA steps in both ranges             levels -0.4934 to -0.5049 V and -0.9965 to
-                                                                       -1.0040 V, ripple 30.9 to 54.9 mV
+``make model-startup``    vdd and vref ramp over 1 ms, -1.0 V, 20 uA   VBB within 10% of -1.0 V at 922 us, once vref
+                                                                       passes 0.9 V, then -0.9978 V
+``make model-clockloss``  clock lost for 100 us at -1.0 V, 1 uA        VBB peaks at -0.060 V and is back within 10%
+                                                                       of -1.0 V 2.05 us after the clock returns
+``make model-loadsteps``  1 and 20 uA steps in both ranges             levels -0.4942 to -0.5042 V and -0.9975 to
+                                                                       -1.0028 V, ripple 28.4 to 52.8 mV
 ========================= ============================================ ===============================================
 
 11. Layout
@@ -373,9 +395,11 @@ Record                    Conditions                                   Result
 
 The pump core is drawn by layout/pump_core.tcl in Magic, with half B the
 mirror of half A. The two transfer p-wells share one deep n-well, split by
-an n-well strip. It measures 95.7 by 96.5 um (9,234 um2, against a budget
-of 10,500 um2), is clean in KLayout's and Magic's DRC and matches its
-schematic in LVS (signoff/pump_core.toml, SIGNOFF PASS in the same run).
+an n-well strip, and the LVT hold devices of the n-wells sit in their own
+n-wells 2 um from the thick-oxide ones. It measures 106.8 by 97.8 um
+(10,442 um2, against a budget of 10,500 um2), is clean in KLayout's and
+Magic's DRC and matches its schematic in LVS (signoff/pump_core.toml,
+SIGNOFF PASS in the same run).
 The control logic occupies a 60 by 60 um block from the flow.
 
 .. image:: pump_core_layout.png
@@ -389,15 +413,20 @@ figures, and are listed in the next table.
 ============================ ==========================================================
 Item                         State
 ============================ ==========================================================
-comparator delay             99 to 100 ns against 50 ns at every corner; three recorded
-                             attempts; the ripple keeps its margin
-restart                      54.7 to 55.7 ns against 50 ns; det is sampled at clock
+comparator delay             99 to 100 ns against 50 ns at every corner; out of reach
+                             after three recorded attempts; the ripple keeps its margin
+restart                      56.7 to 59.6 ns against 50 ns; det is sampled at clock
                              edges
-level at 1.0 V (stretch)     the clock generator's long-L devices starve at 1.0 V and
-                             the run stops; three recorded attempts
-follower back current        2.9 uA of 59.9 uA returns into VBB at -1.0 V, typical
-boost start-up overshoot     the first edges from the zero state lift the boosted nodes
-                             to about +1.1 V at slow; no bench prints it
+thin-oxide voltage at fast   2.165 V against 1.98 V, the fast corner's supply; out of
+                             reach after three recorded attempts; met at typical
+                             (1.969 V) and slow (1.830 V)
+pre-driver fault             caught at slow and typical (1.830 to 2.095 V, 1.969 to
+                             2.300 V), but its row is already missed at fast
+level at 1.0 V (stretch)     the run completes but prints no level; the pump cannot
+                             hold it at 1.0 V; three recorded attempts
+follower back current        not measured on the self-timed p-well pair
+wg skew margin               no bench sweeps the skew of wg against its pump edge
+                             (design review, P1)
 crossed corner fs 1.98 V     trip centres -0.4468 V and -0.9389 V, outside their bands
 70 C
 logic in the whole circuit   the transistor netlist makes whole-circuit runs five times

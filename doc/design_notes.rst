@@ -470,6 +470,13 @@ Longer whole-circuit runs
    17 min and the whole of CI about 31 min on 8 cores, against 14 min for
    the first cut. The cause of the slowdown is not yet found.
 
+Packet delay on a repeated time sample
+   With the pump core redrawn the model bench stopped at typical with a
+   domain error: ngspice had written two samples at one time at a
+   breakpoint, and the packet-delay integral divided by the zero step.
+   The integral now skips steps of zero length, and a known-answer case
+   repeats one sample (model bench, typical: 2.88 mV against 20 mV).
+
 5. Control logic
 ================
 

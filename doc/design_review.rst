@@ -3,10 +3,12 @@ Tonwell design review
 =======================
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan. A second review of the plan followed. Each
-finding below holds a failing case, its severity, the fix and the test or
-run that covers it, with what that run showed. Figures are from the
-schematic, in the runs named.
+specification and the plan. A second review of the plan followed, then
+reviews of the first cut, of each changed plan of the pump core and clock
+generator, and of the landed design. Each finding below holds a failing
+case, its severity, the fix and the test or run that covers it, with what
+that run showed. Each figure names its run and whether the pump core was
+simulated from its schematic or its extracted layout.
 
 1. Findings on the plan
 =======================
@@ -189,8 +191,10 @@ whole circuit. The findings are given in the next table.
      - 1.45 uA per half, 2.9 uA of the 59.9 uA delivered at -1.0 V,
        typical; 2.7 uA of 21.3 uA at -1.46 V (first cut 24.7 uA). Most of
        it is the charge of the p-well kick capacitor at step 7 and the late
-       fall of fol (C4, C5 below); it is listed on signoff/pending. Clock
-       stop: at most 219 mV (fast).
+       fall of fol (C4, C5 below). Clock stop: at most 219 mV (fast).
+       Since R20 fol is gone and each p-well follows a self-timed LVT pair;
+       the back current was not measured on it, and the item stands on
+       signoff/pending.
    * - R11
      - The schematic carried no well junctions.
      - high
@@ -334,7 +338,8 @@ in the next table.
      - A NAND and NOR with a fast path from c3x was tried together with
        the LVT turn-on devices of C2; it was not kept.
      - The back current of R10.
-     - Open, with R10's figure, on signoff/pending.
+     - fol is gone since R20; the back current of the self-timed pair is
+       not measured and stands on signoff/pending.
    * - C5
      - The kick capacitors help on one edge and hurt on the other; the
        review's decks found 258 mV with them and 252 mV without.
@@ -348,12 +353,274 @@ in the next table.
      - From the zero state the first edges lift fol, wg and gate to about
        +1.1 V at slow, forward-biasing the clamp p+ into its n-well at vss.
      - low
-     - Not fixed in this release. The start-up bench prints no junction
-       figure.
-     - None yet.
-     - Listed on signoff/pending.
+     - Not fixed in that release; fixed with R22 (parked drivers, LVT
+       clamp pairs and start clamps).
+     - Start-up bench, row ``junction_forward_startup`` from the moment
+       vdd passes 1.2 V; first-burst bench.
+     - See R22 and R23.
 
-5. Layout matching
+5. Release review of the landed design
+======================================
+
+The landed design was reviewed by reading its netlists and by short runs
+of the pump core with its clock generator, of the detector and of the
+control logic, at the locked corners and at the crossed corners. The rows
+below are the findings on the clock generator and the pump core, each with
+the bench that now covers it. Figures named CI come from the sign-off
+run given in the README (extracted core); the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R18
+     - At fast the clk1 and clk2 pre-driver nodes were kicked to 2.52 V
+       and -0.46 V on every cycle, so the thin-oxide output devices saw
+       2.52 V.
+     - high
+     - The pre-driver pull-up is an always-on 0.42/3 PMOS limiter in
+       series with a minimum-length switch, with a 0.6/1 PMOS load on the
+       node (gate_driver). MOS capacitors hold the floating inner nodes of
+       the series stacks within their rails.
+     - Stress bench, rows ``thin_oxide_max`` (at most 1.98 V) and
+       ``thick_oxide_max`` (at most 5.5 V), every corner. The planted
+       fault kicking_predriver.patch brings back the old pre-driver.
+     - SLOT_R18
+   * - R19
+     - clk3 and clk4 floated in the split-drive dead time while the
+       follower clocks rose, and were carried 0.18 V over vdd.
+     - medium
+     - Each output device of the pump driver has its own gate node, held
+       until the other device conducts (pump_driver), so the output is
+       never left floating.
+     - Stress bench, as R18.
+     - SLOT_R19
+   * - R20
+     - After a 20 us clock stop with VBB drifted to +20 mV the p-well
+       follower had no drive, and the p-well stood 386 to 470 mV above its
+       pump node at the restart.
+     - high
+     - Each p-well is switched by a self-timed pair of LVT NMOS: the
+       follower has its gate at VBB and the hold device its gate on the
+       pump node, so the follower conducts a threshold below VBB at any
+       level, VBB near ground included.
+     - Whole-circuit restart bench from VBB at +20 mV, row
+       ``junction_forward_restartwhole``, every corner.
+     - SLOT_R20
+   * - R21
+     - Half cycles were started and reversed within a few nanoseconds
+       when det moved near a clock edge (5 ns maximum step).
+     - high
+     - Settled as numerical. The sampler resolves det within 1.6 ns and no
+       holding latch switches with its enable off. The regulation bench at
+       fast gave the same figures at a 5 ns and at a 0.5 ns maximum step
+       (levels within 2.7 mV, ripple 48.0 against 47.9 mV, junctions
+       234 mV both), so the whole-circuit benches keep 5 ns.
+     - Edge-sweep bench: det's rising and falling edges across a rising
+       and a falling clock edge, 128 placements a corner, rows
+       ``shortest_phase`` (at least 20 ns) and ``reversed_half_cycles``
+       (0).
+     - SLOT_R21
+   * - R22
+     - From the idle zero state, and after a long clock stop, the first
+       edges lifted the boosted nodes about 1.1 V above vss and forward
+       biased the clamp p+ with up to 0.5 mA.
+     - high
+     - The clock generator parks with every boosted-node driver high, so
+       the first edge a boosted node sees is a falling one; the clamp
+       pairs and start clamps are LVT PMOS. The first step after a stop is
+       a transfer.
+     - First-burst bench from the idle zero state, restart bench from
+       the long-stop state at -0.5 and -1.0 V, rows
+       ``junction_forward_firstburst`` and ``junction_forward_restart``,
+       every corner; ``make longstop`` records the 300 ms stop at fast.
+     - SLOT_R22
+   * - R23
+     - During a 10 us supply ramp at slow the pump junctions stood 457 to
+       521 mV forward while vdd was under about 1 V.
+     - low
+     - None in the circuit. The row holds once vdd has passed 1.2 V.
+     - Start-up bench, row ``junction_forward_startup`` from the moment
+       vdd passes 1.2 V, every corner.
+     - SLOT_R23
+   * - R28
+     - With the pump free-running below -1.4 V the p-well rose 444 to
+       519 mV above VBB at the falling edge, because fol turned on while
+       the pump node was still above VBB.
+     - low
+     - The self-timed p-well pair of R20; the follower turns on a
+       threshold below VBB at every level, and fol is gone.
+     - Open-circuit bench at 1.8 V, row
+       ``junction_forward_opencircuit``, typical.
+     - SLOT_R28
+   * - E1
+     - cells/clkgen.sch was one flat sheet of 184 devices with no wires.
+     - medium
+     - Eight leaf schematics (clk_schmitt, clk_edges, det_sampler,
+       phase_toggle, phase_xor, gap_delay, gate_driver, pump_driver)
+       assembled in spice/clkgen.spice; every repair above was made once,
+       in its leaf.
+     - ``make clkgen-split`` (doc/records/clkgen_split.txt).
+     - Netgen matched the split against the flat netlist before any
+       resize: 184 devices and 96 nets, uniquely.
+
+6. Review of the parked sequence
+================================
+
+The parked sequence of the clock generator (each clock edge runs one half
+cycle, and the generator parks with every boosted-node driver high) was
+given, with the specification alone, to a reviewer before it was built.
+The findings are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C7
+     - A half cycle now holds a fixed precharge Tpre inside it. With the
+       RC stage at its slow end and the logic at its fast end (the crossed
+       corners), the precharge of 4 pF could be cut short, or a half
+       cycle could outlast half a 10 MHz period and lose capacity.
+     - medium
+     - Tpre set by a 60 um res_high_po stage with a Schmitt tap, long
+       enough to precharge at slow, with step 3 to step 6 well within
+       50 ns at fast.
+     - Capacity bench at slow, 0 and 70 C; edge-sweep bench, row
+       ``shortest_phase``.
+     - SLOT_C7
+   * - C8
+     - The parked drivers follow vdd, so a supply ramp lifts each parked
+       boosted node through its MIM above vss, forward-biasing its clamp
+       p+ before the thick-oxide clamps open.
+     - high
+     - Clamp pairs, gate start clamps and new wg start clamps as LVT
+       PMOS, which open at about 0.4 V and see at most 0.93 VDD.
+     - Start-up bench, row ``junction_forward_startup``.
+     - SLOT_C8
+   * - C9
+     - A parked pump node low at -0.95 VDD faces a transfer switch that
+       its twin still holds on, so part of its charge leaks into VBB
+       during the stop, and a restart bench that starts both pump nodes
+       at an assumed state could miss the state a real stop leaves.
+     - medium
+     - The plan states the parked state as it is (pump_a at VBB, pump_b
+       below it), and the restart bench starts from the state that the
+       300 ms record ends with: pump nodes and p-wells at the held VBB,
+       boosted nodes at 0 V.
+     - Restart bench at -0.5 and -1.0 V; ``make longstop``
+       (doc/records/longstop_fast.txt).
+     - SLOT_C9
+   * - C10
+     - The plan gave no decode of the follower clocks clk5 to clk8 from
+       the four taps of the parked sequence, so the edge at which fol and
+       wg move against their own pump node was not defined.
+     - low
+     - fol and clk5/clk6 are gone with the self-timed p-well pair; clk7
+       and clk8 come from the pump driver, in phase with clk3 and clk4.
+     - Stress, first-burst and restart benches.
+     - Closed with the redesign; no fol node is left to drive.
+
+7. Review of the redesigned pump core
+=====================================
+
+The redesigned pump core (self-timed LVT p-well pairs, thick-oxide n-well
+followers gated by wg with LVT hold devices, LVT clamp pairs and start
+clamps, kick capacitors of 3 and 8.5 um) was given, with the
+specification alone, to a reviewer before the drawn core was finished.
+The reviewer ran small decks of one half with ideal edges and assumed
+sizes where the plan gave none. The findings are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 22 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - P1
+     - The plan gives no timing of clk7 and clk8 against clk3 and clk4.
+       With wg 2 to 4 ns early the follower and hold device conduct
+       together and the LVT p-well pair sees 2.00 to 2.24 V (ff); with
+       wg 1 to 4 ns late on the falling edge the n-well is dragged 354 mV
+       below the substrate and each packet loses 9 to 88%; late at a first
+       burst, 328 to 365 mV (ss).
+     - high
+     - wg is driven by the pump driver of its own pump node, from the same
+       gate nodes as the output stage, so its fall follows the output rise
+       and its rise the output fall. A skew sweep of the wg edge was not
+       built.
+     - Stress, first-burst, restart, whole-circuit restart and
+       capacity benches at every corner, with the real edges.
+     - SLOT_P1
+   * - P2
+     - During a 10 us supply ramp the deep n-well lifts each p-well by
+       about 0.5 V through its capacitance (12 nA), with the LVT pair off,
+       until the p-well's n+ junctions conduct.
+     - high
+     - None; the case is R23 of the release review, at nanoamps while vdd
+       is under the followers' threshold. Tying the deep n-well to vss
+       would remove it and is left for a later change of the core.
+     - Start-up bench, row ``junction_forward_startup`` from the moment
+       vdd passes 1.2 V.
+     - SLOT_P2
+   * - P3
+     - Each kick capacitor helps one edge and hurts the other, and the
+       plan sizes them without the well capacitance that they divide
+       with. With a larger p-well the falling-edge figure reached 377 mV.
+     - medium
+     - The kick capacitors are set against the extracted wells. The
+       extracted p-well carries Magic's well overlap capacitance on top of
+       the junction model, and the p-well kick capacitor went from 3 to
+       4.5 um (design notes, "P-well kick lost in the extraction").
+     - First-burst, restart, whole-circuit restart and start-up benches on
+       the extracted core, every corner.
+     - SLOT_P3
+   * - P4
+     - The start clamps carry C dV/dt of their boosted node during the
+       ramp; a 1 um LVT diode needs 335 mV for 79 nA at ss, 0 C.
+     - medium
+     - None; the clamp pairs share the current, and the start-up bench
+       reads the boosted nodes within the junction row once vdd has passed
+       1.2 V. A faster ramp raises the current in proportion, so the
+       datasheet states the 10 us ramp.
+     - Start-up bench, row ``junction_forward_startup``.
+     - SLOT_P4
+   * - P5
+     - Parked after step 6, pump_b is not held at -0.95 VDD: its transfer
+       switch has its gate on pump_a at VBB, so it empties into VBB within
+       about 9 ns (as C9).
+     - low
+     - The parked state is stated as pump nodes at or below VBB, and the
+       restart bench starts from the state that the 300 ms record ends
+       with.
+     - Restart bench; ``make longstop``.
+     - SLOT_P5
+   * - P6
+     - Nothing holds VBB at or below +20 mV while the clock is stopped;
+       the divider pushes 0.4 to 0.75 uA into it.
+     - low
+     - None in this core; the clamp of R17 belongs to the control logic
+       and the release.
+     - The whole-circuit restart bench starts from VBB at +20 mV, the
+       state after a 20 us stop.
+     - Open with R17.
+
+8. Layout matching
 ==================
 
 The plan asks for the two halves of the pump core to be symmetric. The

@@ -90,14 +90,15 @@ The top level `tonwell` has the ports in the next table.
 ## 2. Results
 
 The figures below come from `signoff run signoff/tonwell.toml` of `.ci/run`
-on a clean clone of these sources on 2026-12-20 (2458 s on 8 cores). Each
-gives the worst value over the corners that the row names (typical tt
-1.80 V 25 C, slow ss 1.62 V 0 C, fast ff 1.98 V 70 C). The source column
-says where a figure comes from: the whole circuit or a bench holding the
-pump core simulated from its extracted layout (extracted core), a block
-bench of schematics without the pump core (schematic), the real-number
-model (model), or the control logic in Icarus or its flow (logic). The
-other analog blocks are schematics with estimated wire loads, and the
+on a clean clone of commit e1fc90f with an empty HOME on 2026-12-21
+(2128 s on 8 cores), except where a row says otherwise. Each gives the
+worst value over the corners that the row names (typical tt 1.80 V 25 C,
+slow ss 1.62 V 0 C, fast ff 1.98 V 70 C). The source column says where a
+figure comes from: the whole circuit or a bench holding the pump core
+simulated from its extracted layout (extracted core), a block bench of
+schematics without the pump core (schematic), the real-number model
+(model), or the control logic in Icarus or its flow (logic). The other
+analog blocks are schematics with estimated wire loads, and the
 whole-circuit benches run the control logic in Icarus through d_cosim.
 doc/datasheet.rst gives the same figures with the curves, the noise
 estimate and the behaviour with the clock absent.
@@ -108,62 +109,87 @@ The specification's rows stand as follows.
 |----------------------------------------|------------------|-----------|------------------|------------------|--------|
 | regulation, segments in band (typical) | at least 4       | 4         | typical          | extracted core   | met    |
 | regulation, segments in band           | at least 4       | 4         | every corner     | extracted core   | met    |
-| level, -0.5 V range, 1 and 20 uA       | -0.55 to -0.45 V | -0.5128 V | fast             | extracted core   | met    |
-| level, -1.0 V range, 20 and 1 uA       | -1.06 to -0.94 V | -1.0079 V | fast             | extracted core   | met    |
+| level, -0.5 V range, 1 and 20 uA       | -0.55 to -0.45 V | -0.5096 V | fast             | extracted core   | met    |
+| level, -1.0 V range, 20 and 1 uA       | -1.06 to -0.94 V | -1.0146 V | fast             | extracted core   | met    |
 | level with mismatch, -0.5 V (3 sigma)  | -0.55 to -0.45 V | -0.4557 V | slow, 30 samples | schematic        | met    |
-| level with mismatch, -1.0 V (3 sigma)  | -1.06 to -0.94 V | -0.9503 V | slow, 30 samples | schematic        | met    |
+| level with mismatch, -1.0 V (3 sigma)  | -1.06 to -0.94 V | -0.9502 V | slow, 30 samples | schematic        | met    |
 | trip sigma, -0.5 V                     | at most 16.7 mV  | 10.5 mV   | slow, 30 samples | schematic        | met    |
 | trip sigma, -1.0 V                     | at most 20 mV    | 14.3 mV   | slow, 30 samples | schematic        | met    |
-| level error with mismatch, -0.5 V      | at most 50 mV    | 44.4 mV   | goal             | schematic        | met    |
-| level error with mismatch, -1.0 V      | at most 60 mV    | 50.9 mV   | goal             | schematic        | met    |
-| pump capacity at -1.0 V, 1.62 V        | at least 25 uA   | 41.44 uA  | slow, 70 C       | extracted core   | met    |
-| supply current, -0.5 V, 1 uA           | at most 9 uA     | 4.286 uA  | typical          | extracted core   | met    |
-| supply current, stretch                | at most 5 uA     | 4.286 uA  | typical          | extracted core   | met    |
-| VBB start-up after a 10 us ramp        | at most 30 us    | 12.71 us  | slow             | extracted core   | met    |
+| level error with mismatch, -0.5 V      | at most 50 mV    | 41.2 mV   | goal             | schematic        | met    |
+| level error with mismatch, -1.0 V      | at most 60 mV    | 57.6 mV   | goal             | schematic        | met    |
+| pump capacity at -1.0 V, 1.62 V        | at least 25 uA   | 35.41 uA  | slow, 70 C       | extracted core   | met    |
+| supply current, -0.5 V, 1 uA           | at most 9 uA     | 4.664 uA  | typical          | extracted core   | met    |
+| supply current, stretch                | at most 5 uA     | 4.664 uA  | typical          | extracted core   | met    |
+| VBB start-up after a 10 us ramp        | at most 30 us    | 13.51 us  | slow             | extracted core   | met    |
 | bias start-up after the ramp           | at most 30 us    | 6.07 us   | fast             | extracted core   | met    |
-| ripple, -1.0 V, 20 uA                  | at most 80 mV    | 55.0 mV   | fast             | extracted core   | met    |
-| level at 1.2 V, 5 uA                   | -0.55 to -0.45 V | -0.4954 V | typical          | extracted core   | met    |
+| ripple, -1.0 V, 20 uA                  | at most 80 mV    | 46.0 mV   | fast             | extracted core   | met    |
+| level at 1.2 V, 5 uA                   | -0.55 to -0.45 V | -0.4937 V | typical          | extracted core   | met    |
 | level at 1.0 V, 1 uA, stretch          | -0.55 to -0.45 V | none      | typical          | extracted core   | missed |
-| model against transistors, -1.0 V      | at most 20 mV    | 2.9 mV    | typical          | model, extracted | met    |
+| model against transistors, -1.0 V      | at most 20 mV    | 2.88 mV   | typical          | model, extracted | met    |
 | logic bench failures                   | 0                | 0         | Icarus           | logic, model     | met    |
 | logic reset, unknown outputs           | 0                | 0         | Icarus           | logic            | met    |
 | logic route violations                 | 0                | 0         | flow             | logic            | met    |
 | logic setup slack, 5% derate           | at least 0 ns    | 77.70 ns  | flow, slow       | logic            | met    |
 | logic hold slack, 5% derate            | at least 0 ns    | 0.094 ns  | flow, fast       | logic            | met    |
 
-The project's own rows stand as follows.
+The project's own rows stand as follows. The junction rows take every
+pump junction and the clamp p+ of each boosted node.
 
-| Row                               | Limit            | Worst     | Corner       | Source           | Status |
-|-----------------------------------|------------------|-----------|--------------|------------------|--------|
-| junction forward bias, capacity   | at most 300 mV   | 198 mV    | fast         | extracted core   | met    |
-| junction forward bias, regulation | at most 300 mV   | 247 mV    | slow         | extracted core   | met    |
-| junction forward bias, supply     | at most 300 mV   | 243 mV    | typical      | extracted core   | met    |
-| junction forward bias, clock stop | at most 300 mV   | 248 mV    | slow, -0.5 V | extracted core   | met    |
-| well model charge balance         | at most 25 nA    | 6.6 nA    | slow         | schematic        | met    |
-| whole cycles, first 1 uA window   | at least 3       | 3         | fast         | extracted core   | met    |
-| whole cycles, last 1 uA window    | at least 3       | 4         | fast         | extracted core   | met    |
-| range switch resistance           | at most 3 kOhm   | 1150 Ohm  | slow         | schematic        | met    |
-| divider current at -1.0 V         | at most 1.5 uA   | 1.448 uA  | slow         | schematic        | met    |
-| comparator delay, 0.05 mV/ns ramp | at most 50 ns    | 99.97 ns  | slow         | schematic        | missed |
-| half cycles per one-edge burst    | exactly 1        | 1         | every corner | extracted core   | met    |
-| restart after det rises           | at most 50 ns    | 55.66 ns  | slow         | extracted core   | missed |
-| bias cell start-up, alone         | at most 30 us    | 6.07 us   | fast         | schematic        | met    |
-| model level, -0.5 V, 1 uA         | -0.55 to -0.45 V | -0.5049 V | typical      | model            | met    |
-| model level, -1.0 V, 20 uA        | -1.06 to -0.94 V | -0.9927 V | slow         | model            | met    |
-| ready set before the range change | at least 1       | 1         | every corner | extracted, logic | met    |
-| ready after the range change      | 15 to 30 us      | 15.6 us   | fast         | extracted, logic | met    |
-| detector noise, -0.5 V            | at most 1875 uV  | 707 uV    | fast         | schematic        | met    |
-| detector noise, -1.0 V            | at most 2500 uV  | 968 uV    | fast         | schematic        | met    |
-| logic ready in reset              | at most 180 mV   | 0.001 mV  | slow         | schematic        | met    |
-| logic standby current             | at most 200 nA   | 629.9 nA  | slow         | schematic        | missed |
+| Row                                     | Limit            | Worst     | Corner        | Source           | Status |
+|-----------------------------------------|------------------|-----------|---------------|------------------|--------|
+| junction forward bias, capacity         | at most 300 mV   | 236 mV    | slow          | extracted core   | met    |
+| junction forward bias, regulation       | at most 300 mV   | 238 mV    | slow          | extracted core   | met    |
+| junction forward bias, supply           | at most 300 mV   | 221 mV    | typical       | extracted core   | met    |
+| junction forward bias, clock stop       | at most 300 mV   | 236 mV    | slow, -1.0 V  | extracted core   | met    |
+| junction forward bias, first burst      | at most 300 mV   | 260 mV    | fast          | extracted core   | met    |
+| junction forward bias, restart          | at most 300 mV   | 236 mV    | slow, -1.0 V  | extracted core   | met    |
+| junction forward bias, whole restart    | at most 300 mV   | 275 mV    | fast          | extracted core   | met    |
+| junction forward bias, start-up         | at most 300 mV   | 238 mV    | slow          | extracted core   | met    |
+| junction forward bias, open circuit     | at most 300 mV   | 218 mV    | typical       | extracted core   | met    |
+| thin-oxide device voltage               | at most 1.98 V   | 2.165 V   | fast          | extracted core   | missed |
+| thick-oxide device voltage              | at most 5.5 V    | 3.091 V   | fast          | extracted core   | met    |
+| shortest phase pulse, edge sweep        | at least 20 ns   | 20.95 ns  | slow          | schematic        | met    |
+| half cycles started and reversed        | 0                | 0         | every corner  | schematic        | met    |
+| well model charge balance               | at most 25 nA    | 6.6 nA    | slow          | schematic        | met    |
+| whole cycles, first 1 uA window         | at least 3       | 4         | fast          | extracted core   | met    |
+| whole cycles, last 1 uA window          | at least 3       | 3         | fast          | extracted core   | met    |
+| range switch resistance                 | at most 3 kOhm   | 1150 Ohm  | slow          | schematic        | met    |
+| divider current at -1.0 V               | at most 1.5 uA   | 1.448 uA  | slow          | schematic        | met    |
+| comparator delay, 0.05 mV/ns ramp       | at most 50 ns    | 99.97 ns  | slow          | schematic        | missed |
+| half cycles per one-edge burst          | exactly 1        | 1         | every corner  | extracted core   | met    |
+| restart after det rises                 | at most 50 ns    | 59.6 ns   | slow          | extracted core   | missed |
+| bias cell start-up, alone               | at most 30 us    | 6.07 us   | fast          | schematic        | met    |
+| model level, -0.5 V, 1 uA               | -0.55 to -0.45 V | -0.5047 V | fast          | model            | met    |
+| model level, -1.0 V, 20 uA              | -1.06 to -0.94 V | -0.9922 V | slow          | model            | met    |
+| ready set before the range change       | at least 1       | 1         | every corner  | extracted, logic | met    |
+| ready after the range change            | 15 to 30 us      | 16.3 us   | slow          | extracted, logic | met    |
+| detector noise, -0.5 V                  | at most 1875 uV  | 707 uV    | fast          | schematic        | met    |
+| detector noise, -1.0 V                  | at most 2500 uV  | 968 uV    | fast          | schematic        | met    |
+| logic ready in reset                    | at most 180 mV   | 0.001 mV  | slow          | schematic        | met    |
+| logic standby current                   | at most 200 nA   | 629.9 nA  | slow          | schematic        | missed |
+
+The thin-oxide row is met at typical (1.969 V) and slow (1.830 V). At fast
+the supply is 1.98 V, the rating itself, so any inner node of a stacked
+gate kicked past a rail exceeds it; three recorded attempts are in
+out_of_reach/. The edge-sweep and stress benches hold the clock generator
+as schematics; the stress bench holds the extracted pump core.
+
+The supply current at -1.0 V and 20 uA (idd_1v0_20ua_ua, regulation bench,
+not a row) is 40.10 uA at typical, 43.34 uA at fast and 43.42 uA at slow;
+it was 32.29 uA at typical before the parked sequence and the redesigned
+pump core. The open-circuit level at 1.2 V, typical, is 0.851 VDD
+(-1.0213 V, open-circuit bench at vdd 1.2 V, extracted core), against
+0.855 VDD before and 0.964 VDD with the first cut.
 
 The drawn pump core has its own configuration, signoff/pump_core.toml,
 which ends SIGNOFF PASS in the same run: zero DRC errors in KLayout's deck
-and Magic's full rules, an LVS match, its area of 9,234 um2 against a
+and Magic's full rules, an LVS match, its area of 10,442 um2 against a
 budget of 10,500 um2, and its capacity bench on the core alone. The run of
 signoff/tonwell.toml ends SIGNOFF OPEN, and every row that is missed or
-not built stands in signoff/pending with its figure. The block figures at
-the crossed corners are in doc/crossed_corners.rst.
+not built stands in signoff/pending with its figure. The planted fault of
+the clk1 and clk2 pre-driver stands there too, because its row is already
+missed at fast; at slow and typical it turns the row from met to failed.
+The block figures at the crossed corners are in doc/crossed_corners.rst.
 
 ## 3. Use
 
@@ -174,11 +200,11 @@ at -1.0 V and 20 uA:
     make sim
 
 It builds the netlists, the pump core's GDS and the control logic, runs
-for about 33 minutes with every core busy (the typical regulation run of
-CI, with the release run beside it for its first 20 minutes; it was not
-timed alone), and ends with status 0 whenever the simulation ran. A row that the run misses is printed as a plain line
-(`main job misses row ...`); only a run that fails to simulate ends with an
-error.
+for about 19 minutes with every core busy (the typical regulation run of
+the CI run in section 2 took 1115 s; it was not timed alone), and ends
+with status 0 whenever the simulation ran. A row that the run misses is
+printed as a plain line (`main job misses row ...`); only a run that fails
+to simulate ends with an error.
 
 The tests and sign-off run with:
 
@@ -193,6 +219,33 @@ measurement scripts (`tclsh tests/run.tcl`), runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending. Only SIGNOFF PASS is
 signed off. A run whose failures all stand in signoff/pending ends SIGNOFF
 OPEN.
+
+The benches of signoff/tonwell.toml took the times in the next table in
+the CI run of section 2 (8 cores, every core busy, one ngspice thread a
+run); the whole CI run took 2128 s.
+
+| Bench        | Runs | Longest run | Sum of runs |
+|--------------|------|-------------|-------------|
+| regulation   | 3    | 1470 s      | 3543 s      |
+| startup      | 3    | 797 s       | 2085 s      |
+| clockstop    | 6    | 201 s       | 1174 s      |
+| ctrl         | 3    | 319 s       | 854 s       |
+| lowsupply    | 2    | 478 s       | 799 s       |
+| edgesweep    | 3    | 195 s       | 573 s       |
+| stress       | 3    | 171 s       | 493 s       |
+| restart      | 6    | 94 s        | 473 s       |
+| model        | 3    | 173 s       | 420 s       |
+| capacity     | 5    | 91 s        | 416 s       |
+| opencircuit  | 1    | 328 s       | 328 s       |
+| supply       | 1    | 321 s       | 321 s       |
+| firstburst   | 3    | 97 s        | 279 s       |
+| restartwhole | 3    | 90 s        | 256 s       |
+| clkgen       | 3    | 64 s        | 187 s       |
+| detector     | 93   | 14 s        | 795 s       |
+| others       | 15   | 9 s         | 50 s        |
+
+The planted faults took 319 s more, and `make longstop` takes about two
+minutes.
 
 The following targets are run by hand and are not part of CI.
 
