@@ -9,14 +9,15 @@ short block benches were also run at eight corners that cross these
 pairings. Every figure below is from the schematic with estimated wire
 loads, at nominal (no mismatch samples), at ngspice reltol 1e-4.
 
-The figures come from the second run of ``make crossed`` on 2026-12-20, on
-the sources of this release before they were committed (the redesigned
-pump core, drawn and extracted, and the clock generator with its follower
-clocks). The pump core is simulated from its extracted layout, with its
-well junctions beside it; every other block is a schematic with estimated
-wire loads. The first run, on the first cut's pump core and clock
-generator, is summarised in section 6. Each sweep takes about 11 minutes
-with two ngspice runs at a time.
+The figures come from a run of ``make crossed`` on 2026-12-21, on commit
+e1fc90f (the split and repaired clock generator with its parked sequence,
+and the pump core with self-timed LVT p-well pairs, drawn and extracted).
+The pump core is simulated from its extracted layout, with its well
+junctions beside it; every other block is a schematic with estimated wire
+loads. The capacity figures of the previous run, on the core before the
+redesign, and of the first cut are given beside them in section 6. The
+sweep took about 20 minutes with two ngspice runs at a time, beside
+another job.
 
 1. Corners
 ==========
@@ -56,7 +57,7 @@ Figure                           Limit            Locked row                At t
 ``detector.divider_ua``          at most 1.5 uA   divider_current           met
 ``detector.delay_ns``            at most 50 ns    comparator_delay          open, 98.7 to 100.2 ns
 ``clkgen.burst_half_cycles``     exactly 1        burst_half_cycles         met
-``clkgen.restart_ns``            at most 50 ns    restart                   open, 54.5 to 55.4 ns
+``clkgen.restart_ns``            at most 50 ns    restart                   open, 56.7 to 59.6 ns
 ``bias.bias_settle_us``          at most 30 us    bias_startup              met, on the start-up bench
 ``capacity.iout_ua``             at least 25 uA   capacity                  met
 ``capacity.junction_forward_mv`` at most 300 mV   junction_forward_capacity met
@@ -135,23 +136,24 @@ table. Half cycles are the worst burst for each sampling edge.
 Corner             Half cycles,   Restart (ns) Least phase   Slowest edge,
                    rise and fall               gap (ns)      10-90 % (ns)
 ================== ============== ============ ============= ==============
-ss_cold_rchigh     1, 1           55.67        2.38          2.00
-ff_low_hot_rclow   1, 1           54.93        1.11          3.63
-sf_low_cold        1, 1           55.45        1.20          1.80
-sf_high_hot        1, 1           54.91        1.66          1.89
-fs_low_cold        1, 1           55.25        1.43          1.44
-fs_high_hot        1, 1           54.89        1.97          1.62
-tt_rclow           1, 1           54.99        1.43          1.47
-tt_rchigh          1, 1           54.99        2.24          1.85
+ss_cold_rchigh     1, 1           59.62        3.93          1.18
+ff_low_hot_rclow   1, 1           57.64        2.27          1.10
+sf_low_cold        1, 1           59.23        2.09          1.25
+sf_high_hot        1, 1           57.50        1.75          0.91
+fs_low_cold        1, 1           58.15        3.13          1.08
+fs_high_hot        1, 1           57.10        2.58          0.94
+tt_rclow           1, 1           57.67        1.70          0.93
+tt_rchigh          1, 1           57.68        3.29          0.95
 ================== ============== ============ ============= ==============
 
 Every burst at every corner gives exactly one half cycle, and no phase is
-dropped or doubled. The restart misses 50 ns at every corner by 4.9 to
-5.7 ns, as at the locked corners. The pump phases now turn their output
-devices on over about 1 ns, so the least gap between phase edges at
-mid-rail is smaller than in the first cut: 1.11 ns at ff_low_hot_rclow,
-against 1.65 to 2.35 ns at the locked corners. No row limits the gap; the
-junction and capacity figures below hold at these gaps.
+dropped or doubled. The restart, now counted to the first clk3 or clk4
+rise, misses 50 ns at every corner by 7.1 to 9.6 ns, as at the locked
+corners. The least gap between phase edges at mid-rail is 1.70 ns at
+tt_rclow and 1.75 ns at sf_high_hot, under the 2 ns that the plan gives,
+against 2.14 to 3.37 ns at the locked corners (clkgen bench, working tree
+of commit e1fc90f); the previous run read 1.11 to 2.38 ns. No row limits
+the gap; the junction and capacity figures below hold at these gaps.
 
 5. Bias
 =======
@@ -187,27 +189,32 @@ its design value.
 
 The capacity bench (benches/capacity.sp) clocks the extracted pump core
 continuously from the clock generator into a well held at -1.0 V. The
-figures are given in the next table, with those of the first run on the
-first cut's cells.
+figures are given in the next table, with the capacity and junction
+figures of the previous run (the core before its redesign) and of the
+first cut.
 
-================== ========== ========== ========== ========== ==========
-Corner             VDD (V)    Capacity   Junction   Supply     First cut:
-                              (uA)       forward    current    capacity,
-                                         bias (mV)  (uA)       junction
-================== ========== ========== ========== ========== ==========
-ss_cold_rchigh     1.62       52.27      218        75.34      53.03, 239
-ff_low_hot_rclow   1.62       41.32      148        65.16      36.86, 375
-sf_low_cold        1.62       46.76      201        69.12      46.48, 378
-sf_high_hot        1.98       76.49      173        106.30     57.57, 491
-fs_low_cold        1.62       46.33      190        68.90      46.11, 188
-fs_high_hot        1.98       76.09      195        106.31     75.60, 305
-tt_rclow           1.80       54.74      152        79.08      54.25, 325
-tt_rchigh          1.80       69.03      228        95.51      69.16, 327
-================== ========== ========== ========== ========== ==========
+================== ======= ========== ========== ========== =========== ==========
+Corner             VDD (V) Capacity   Junction   Supply     Previous    First cut:
+                           (uA)       forward    current    run:        capacity,
+                                      bias (mV)  (uA)       capacity,   junction
+                                                            junction
+================== ======= ========== ========== ========== =========== ==========
+ss_cold_rchigh     1.62    47.23      271        83.05      52.27, 218  53.03, 239
+ff_low_hot_rclow   1.62    36.26      147        75.43      41.32, 148  36.86, 375
+sf_low_cold        1.62    42.23      263        77.96      46.76, 201  46.48, 378
+sf_high_hot        1.98    71.81      253        123.77     76.49, 173  57.57, 491
+fs_low_cold        1.62    39.52      175        76.43      46.33, 190  46.11, 188
+fs_high_hot        1.98    68.92      200        124.06     76.09, 195  75.60, 305
+tt_rclow           1.80    49.73      204        89.68      54.74, 152  54.25, 325
+tt_rchigh          1.80    64.06      236        109.21     69.03, 228  69.16, 327
+================== ======= ========== ========== ========== =========== ==========
 
-The capacity is at least 41.32 uA and the junction forward bias at most
-228 mV at every crossed corner. The first cut exceeded 300 mV at six of the
-eight.
+The capacity is at least 36.26 uA and the junction forward bias at most
+271 mV at every crossed corner. Against the previous core, the capacity is
+4 to 8 uA lower and the supply current 7 to 18 uA higher, because the
+larger n-well kick capacitor and the LVT followers take pump charge
+(design notes, "Pump output given to the n-well kick capacitor"). The
+first cut exceeded 300 mV at six of the eight.
 
 7. Failures
 ===========
@@ -220,7 +227,7 @@ Figure                           Corner           Value             Limit
 ``detector.level_0v5_v``         fs_high_hot      -0.4468 V         -0.45 V
 ``detector.level_1v0_v``         fs_high_hot      -0.9389 V         -0.94 V
 ``detector.delay_ns``            every corner     92.0 to 153.7 ns  50 ns
-``clkgen.restart_ns``            every corner     54.89 to 55.67 ns 50 ns
+``clkgen.restart_ns``            every corner     57.10 to 59.62 ns 50 ns
 ================================ ================ ================= =======
 
 The comparator delay and the restart are open at the locked corners too.

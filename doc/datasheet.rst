@@ -109,7 +109,7 @@ Sign-off corners          typical tt 1.80 V 25 C; slow ss 1.62 V 0 C, low
 A rising supply lifts each parked boosted node through its capacitor, and
 the LVT start clamps carry that current, which grows with the ramp rate.
 With the 10 us ramp of the start-up bench no pump junction is forward-biased
-by more than SLOT_STARTUP once vdd has passed 1.2 V; below 1.2 V the
+by more than 238 mV (slow, CI) once vdd has passed 1.2 V; below 1.2 V the
 followers have no drive and the junctions conduct nanoamps (design review,
 R23 and P2). A faster ramp is not characterised.
 
@@ -276,10 +276,10 @@ Figure                           Crossed corners         Worst corner
 level, -0.5 V range              -0.4468 to -0.4895 V    fs 1.98 V 70 C, out of band
 level, -1.0 V range              -0.9389 to -0.9969 V    fs 1.98 V 70 C, out of band
 comparator delay                 92.0 to 153.7 ns        fs 1.98 V 70 C
-restart                          54.89 to 55.67 ns       ss 1.62 V 0 C, high RC
+restart                          57.10 to 59.62 ns       ss 1.62 V 0 C, high RC
 bias start-up                    4.84 to 6.51 us         tt, low RC
-pump capacity at -1.0 V          41.32 to 76.49 uA       ff 1.62 V 70 C, low RC
-junction forward bias, capacity  148 to 228 mV           tt, high RC
+pump capacity at -1.0 V          36.26 to 71.81 uA       ff 1.62 V 70 C, low RC
+junction forward bias, capacity  147 to 271 mV           ss 1.62 V 0 C, high RC
 ================================ ======================= ==========================
 
 7. Typical curves
@@ -302,11 +302,11 @@ node, which is precharged to 0 V while the transfer still runs.
 .. image:: capacity.png
 
 With VBB held at -0.2 V, far above either level, the capacity runs print a
-junction forward bias of 306 mV (slow) and 294 mV (typical). VBB passes
-there only during start-up, and no row judges it.
+junction forward bias of 232 mV (slow), 217 mV (typical) and 213 mV (fast).
+Over the whole curve it stays between 211 and 239 mV.
 
 The supply current against the load at -0.5 V, typical, is shown below.
-It is 4.29, 5.56, 9.39, 15.8 and 28.6 uA at 1, 2, 5, 10 and 20 uA.
+It is 4.66, 6.16, 10.6, 18.1 and 33.0 uA at 1, 2, 5, 10 and 20 uA.
 
 .. image:: supply_load.png
 

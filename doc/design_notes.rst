@@ -470,6 +470,12 @@ Longer whole-circuit runs
    17 min and the whole of CI about 31 min on 8 cores, against 14 min for
    the first cut. The cause of the slowdown is not yet found.
 
+Bias bench on the old wire loads
+   When clk5 and clk6 left the clock generator, the wire-load subcircuit
+   lost two ports, but the bias bench still passed it twelve nodes, and
+   ngspice stopped at every corner with too many parameters (CI run of
+   commit cdcccb5, bias bench). The bench now passes ten.
+
 Packet delay on a repeated time sample
    With the pump core redrawn the model bench stopped at typical with a
    domain error: ngspice had written two samples at one time at a

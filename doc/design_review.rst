@@ -36,7 +36,7 @@ The first review found the eight cases in the next table.
        and vss.
      - ``junction_forward_mv`` printed by the capacity, supply and
        regulation benches, at most 300 mV.
-     - Runs exist. Met on the extracted core with the well junctions in place: 198 mV (capacity, fast), 247 mV (regulation, slow), 243 mV (supply, typical) and 248 mV (clock stop, slow, -0.5 V). The first cut missed with 433, 430 and 315 mV; see R9 and R10 below.
+     - Runs exist. Met on the extracted core with the well junctions in place: 236 mV (capacity, slow), 238 mV (regulation, slow), 221 mV (supply, typical) and 236 mV (clock stop, slow, -1.0 V) in the CI run given in the README; the first-burst, restart and start-up rows of R20 to R23 hold too. The first cut missed with 433, 430 and 315 mV; see R9 and R10 below.
    * - R2
      - A clock gate that passes only rising edges makes every burst two
        transfers and restarts up to 100 ns late, so the fast-corner ripple
@@ -391,7 +391,12 @@ run given in the README (extracted core); the others name their own run.
      - Stress bench, rows ``thin_oxide_max`` (at most 1.98 V) and
        ``thick_oxide_max`` (at most 5.5 V), every corner. The planted
        fault kicking_predriver.patch brings back the old pre-driver.
-     - SLOT_R18
+     - Stress bench (CI, extracted core): 1.830 V slow and 1.969 V typical,
+       met; 2.165 V fast, missed and out of reach, because the fast supply
+       is the rating itself (three records in out_of_reach/). The
+       pre-driver node is not among the eight worst pairs at any corner.
+       With the planted fault the row reads 2.095 V at slow and 2.300 V at
+       typical, worst at the pre-driver node.
    * - R19
      - clk3 and clk4 floated in the split-drive dead time while the
        follower clocks rose, and were carried 0.18 V over vdd.
@@ -400,7 +405,10 @@ run given in the README (extracted core); the others name their own run.
        until the other device conducts (pump_driver), so the output is
        never left floating.
      - Stress bench, as R18.
-     - SLOT_R19
+     - Stress bench (CI): thick-oxide devices 2.53 to 3.09 V; no output
+       device of a pump driver is among the eight worst thin-oxide pairs at
+       any corner. The driver's kill node needed a capacitor of its own
+       (design notes, "Pump driver kill node below vss").
    * - R20
      - After a 20 us clock stop with VBB drifted to +20 mV the p-well
        follower had no drive, and the p-well stood 386 to 470 mV above its
@@ -412,7 +420,8 @@ run given in the README (extracted core); the others name their own run.
        level, VBB near ground included.
      - Whole-circuit restart bench from VBB at +20 mV, row
        ``junction_forward_restartwhole``, every corner.
-     - SLOT_R20
+     - 239 to 275 mV at every corner (CI, extracted core), against 386 to
+       470 mV before; the worst is the n-well at the first rise (P1).
    * - R21
      - Half cycles were started and reversed within a few nanoseconds
        when det moved near a clock edge (5 ns maximum step).
@@ -426,7 +435,8 @@ run given in the README (extracted core); the others name their own run.
        and a falling clock edge, 128 placements a corner, rows
        ``shortest_phase`` (at least 20 ns) and ``reversed_half_cycles``
        (0).
-     - SLOT_R21
+     - Edge sweep (CI): shortest phase 20.95 ns at slow, 23.43 ns at
+       typical; no half cycle reversed at any corner.
    * - R22
      - From the idle zero state, and after a long clock stop, the first
        edges lifted the boosted nodes about 1.1 V above vss and forward
@@ -440,7 +450,10 @@ run given in the README (extracted core); the others name their own run.
        the long-stop state at -0.5 and -1.0 V, rows
        ``junction_forward_firstburst`` and ``junction_forward_restart``,
        every corner; ``make longstop`` records the 300 ms stop at fast.
-     - SLOT_R22
+     - First burst 231 to 260 mV and restart 217 to 236 mV at every corner
+       and both levels (CI, extracted core). The 300 ms record at fast ends
+       with both pump nodes at -0.997 V and every boosted node at 0 V, and
+       restarts at 222 mV.
    * - R23
      - During a 10 us supply ramp at slow the pump junctions stood 457 to
        521 mV forward while vdd was under about 1 V.
@@ -448,7 +461,7 @@ run given in the README (extracted core); the others name their own run.
      - None in the circuit. The row holds once vdd has passed 1.2 V.
      - Start-up bench, row ``junction_forward_startup`` from the moment
        vdd passes 1.2 V, every corner.
-     - SLOT_R23
+     - 217 to 238 mV at every corner (CI, extracted core).
    * - R28
      - With the pump free-running below -1.4 V the p-well rose 444 to
        519 mV above VBB at the falling edge, because fol turned on while
@@ -458,7 +471,9 @@ run given in the README (extracted core); the others name their own run.
        threshold below VBB at every level, and fol is gone.
      - Open-circuit bench at 1.8 V, row
        ``junction_forward_opencircuit``, typical.
-     - SLOT_R28
+     - 218 mV (CI, extracted core); VBB settles at -1.615 V (0.897 VDD).
+       At 1.2 V the open-circuit level is 0.851 VDD (open-circuit bench at
+       vdd 1.2 V, typical), against 0.855 VDD before.
    * - E1
      - cells/clkgen.sch was one flat sheet of 184 devices with no wires.
      - medium
@@ -499,7 +514,11 @@ The findings are given in the next table.
        50 ns at fast.
      - Capacity bench at slow, 0 and 70 C; edge-sweep bench, row
        ``shortest_phase``.
-     - SLOT_C7
+     - Capacity 35.41 uA at slow and 70 C against 25 uA (CI) and 36.26 to
+       71.81 uA at the crossed corners (make crossed); shortest phase
+       20.95 ns at slow (CI); precharge 21.7 to 24.0 ns at slow and 27.4 to
+       28.0 ns at fast (design notes). The least phase gap is 1.70 ns at
+       tt with low passives, under the plan's 2 ns; no row judges it.
    * - C8
      - The parked drivers follow vdd, so a supply ramp lifts each parked
        boosted node through its MIM above vss, forward-biasing its clamp
@@ -508,7 +527,7 @@ The findings are given in the next table.
      - Clamp pairs, gate start clamps and new wg start clamps as LVT
        PMOS, which open at about 0.4 V and see at most 0.93 VDD.
      - Start-up bench, row ``junction_forward_startup``.
-     - SLOT_C8
+     - 217 to 238 mV from vdd 1.2 V at every corner (CI).
    * - C9
      - A parked pump node low at -0.95 VDD faces a transfer switch that
        its twin still holds on, so part of its charge leaks into VBB
@@ -521,7 +540,8 @@ The findings are given in the next table.
        boosted nodes at 0 V.
      - Restart bench at -0.5 and -1.0 V; ``make longstop``
        (doc/records/longstop_fast.txt).
-     - SLOT_C9
+     - 217 to 236 mV at every corner and both levels (CI); the 300 ms
+       record at fast restarts at 222 mV.
    * - C10
      - The plan gave no decode of the follower clocks clk5 to clk8 from
        the four taps of the parked sequence, so the edge at which fol and
@@ -566,7 +586,11 @@ sizes where the plan gave none. The findings are given in the next table.
        built.
      - Stress, first-burst, restart, whole-circuit restart and
        capacity benches at every corner, with the real edges.
-     - SLOT_P1
+     - Met at every corner: first burst 231 to 260 mV, whole-circuit
+       restart 239 to 275 mV (CI). The worst, 275 mV at fast, is the n-well
+       behind its pump node at the first rise from +20 mV, because wg falls
+       about 0.5 ns after the node starts to rise, so the margin is 25 mV.
+       The skew sweep stands on signoff/pending.
    * - P2
      - During a 10 us supply ramp the deep n-well lifts each p-well by
        about 0.5 V through its capacitance (12 nA), with the LVT pair off,
@@ -577,7 +601,8 @@ sizes where the plan gave none. The findings are given in the next table.
        would remove it and is left for a later change of the core.
      - Start-up bench, row ``junction_forward_startup`` from the moment
        vdd passes 1.2 V.
-     - SLOT_P2
+     - 217 to 238 mV once vdd has passed 1.2 V (CI); below it the row is
+       not judged.
    * - P3
      - Each kick capacitor helps one edge and hurts the other, and the
        plan sizes them without the well capacitance that they divide
@@ -589,7 +614,8 @@ sizes where the plan gave none. The findings are given in the next table.
        4.5 um (design notes, "P-well kick lost in the extraction").
      - First-burst, restart, whole-circuit restart and start-up benches on
        the extracted core, every corner.
-     - SLOT_P3
+     - First burst 231 to 260 mV, restart 217 to 236 mV, whole-circuit
+       restart 239 to 275 mV, start-up 217 to 238 mV (CI, extracted core).
    * - P4
      - The start clamps carry C dV/dt of their boosted node during the
        ramp; a 1 um LVT diode needs 335 mV for 79 nA at ss, 0 C.
@@ -599,7 +625,8 @@ sizes where the plan gave none. The findings are given in the next table.
        1.2 V. A faster ramp raises the current in proportion, so the
        datasheet states the 10 us ramp.
      - Start-up bench, row ``junction_forward_startup``.
-     - SLOT_P4
+     - 217 to 238 mV (CI); the worst pair is a p-well at slow and an
+       n-well at typical and fast, not a boosted node.
    * - P5
      - Parked after step 6, pump_b is not held at -0.95 VDD: its transfer
        switch has its gate on pump_a at VBB, so it empties into VBB within
@@ -609,7 +636,7 @@ sizes where the plan gave none. The findings are given in the next table.
        restart bench starts from the state that the 300 ms record ends
        with.
      - Restart bench; ``make longstop``.
-     - SLOT_P5
+     - 217 to 236 mV (CI).
    * - P6
      - Nothing holds VBB at or below +20 mV while the clock is stopped;
        the divider pushes 0.4 to 0.75 uA into it.
