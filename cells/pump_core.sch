@@ -442,5 +442,5 @@ C {lab_pin.sym} 1340 730 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 1300 760 0 0 {name=l102 lab=wg_a}
 C {lab_pin.sym} 1340 790 0 0 {name=l103 lab=wg_b}
 C {lab_pin.sym} 1340 760 0 0 {name=l104 lab=vss}
-T {The p-well pair needs no clock and its gates see at most 0.95 VDD.} -400 -180 0 0 0.2 0.2 {}
+T {The p-well pair needs no clock. Its gates pass 1.8 V in the start-up from the supply ramp.} -400 -180 0 0 0.2 0.2 {}
 T {wg is high while its pump node is low and falls as the node rises.} -400 -160 0 0 0.2 0.2 {}

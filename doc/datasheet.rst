@@ -29,7 +29,8 @@ its pump node, and an LVT hold device. No pump junction is forward-biased
 by more than 0.3 V, in operation, at the first burst, at a restart or
 during start-up once vdd has passed 1.2 V. The precharge and transfer
 switches and the n-well followers see up to twice vdd and are g5v0d10v5
-devices; every other device sees at most about 0.95 vdd.
+devices; the thin-oxide devices of the clock generator see up to 1.969 V
+at typical, over the specification's 1.8 V (section 12).
 
 Each enabled clock edge runs one half cycle, from a transfer to the end
 of the next precharge, and the clock generator then parks with every
@@ -211,7 +212,7 @@ branch never starts, the pump core without the n-well strip between its
 transfer p-wells fails LVS, a control logic that raises ready without a
 det high fails the logic bench, and the old clk1 and clk2 pre-driver,
 which kicks its node past the rails, fails the thin-oxide row (2.09 V at
-slow, where the row is met).
+slow, where the row's 1.98 V limit is met).
 
 5. Control logic
 ================
@@ -417,9 +418,11 @@ comparator delay             99 to 100 ns against 50 ns at every corner; out of 
                              after three recorded attempts; the ripple keeps its margin
 restart                      56.7 to 59.6 ns against 50 ns; det is sampled at clock
                              edges
-thin-oxide voltage at fast   2.165 V against 1.98 V, the fast corner's supply; out of
-                             reach after three recorded attempts; met at typical
-                             (1.969 V) and slow (1.830 V)
+thin-oxide voltage           over the specification's 1.8 V at every corner: 1.830 V
+                             slow, 1.969 V typical, 2.165 V fast; the row's 1.98 V
+                             limit is met at typical and slow only, and is out of
+                             reach at fast after three recorded attempts; the start-up
+                             from the supply ramp exceeds 1.8 V too
 pre-driver fault             caught at slow and typical (1.830 to 2.095 V, 1.969 to
                              2.300 V), but its row is already missed at fast
 level at 1.0 V (stretch)     the run completes but prints no level; the pump cannot
@@ -431,6 +434,7 @@ crossed corner fs 1.98 V     trip centres -0.4468 V and -0.9389 V, outside their
 70 C
 logic in the whole circuit   the transistor netlist makes whole-circuit runs five times
                              slower, so they run the logic in Icarus
-logic standby at slow        629.9 nA against 200 nA, most likely integration ringing
-                             at reltol 1e-3 (typical 70.6 nA, fast 113.8 nA)
+logic standby at slow        629.9 nA against 200 nA (typical 70.6 nA, fast 113.8 nA):
+                             static leakage of the eight dlygate4sd3_1 hold cells in
+                             the kit's ss model
 ============================ ==========================================================

@@ -513,14 +513,11 @@ Probe of det
    final write.
 
 Standby current of the logic read 630 nA at slow
-   The ctrl bench read 630 nA at slow against 71 nA at typical and 114 nA
-   at fast. Once the clock had stopped, the supply current alternated
-   between about +0.1 and -1.3 uA from one time step to the next, the
-   ringing of trapezoidal integration at reltol 1e-3, and its average came
-   out high. With gear integration the counter no longer reached its end
-   and ready never rose by 22 us, and at reltol 1e-4 the run had not ended
-   after 28 min, so the bench keeps trapezoidal steps at 1e-3 and the slow
-   figure stands on signoff/pending.
+   The ctrl bench reads 630 nA at slow against 71 nA at typical and 114 nA
+   at fast, with the clock stopped. The current is static: it is the
+   leakage of the eight dlygate4sd3_1 hold cells that the flow inserts, in
+   the kit's ss model. It is not mended, and the slow figure stands on
+   signoff/pending.
 
 CI time over the aim
    With the ctrl, model and noise benches added, the CI run of this release

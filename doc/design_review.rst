@@ -72,8 +72,9 @@ The first review found the eight cases in the next table.
        changes at 1 and 20 uA and no failures. Once ready, the block's
        clock shows no edge. The routed netlist alone draws 70.6 nA
        (typical) and 113.8 nA (fast) with its clock stopped, and 5.0 uA
-       while clocked (ctrl bench); its slow figure (630 nA) is most likely
-       integration ringing and stands on signoff/pending. The
+       while clocked (ctrl bench); its slow figure (630 nA), the static
+       leakage of the eight dlygate4sd3_1 hold cells in the kit's ss
+       model, stands on signoff/pending. The
        whole-circuit benches run the logic in Icarus through d_cosim,
        because the transistor netlist makes them five times slower, so the
        supply row leaves out its standby current; that item stands on
@@ -392,8 +393,9 @@ run given in the README (extracted core); the others name their own run.
        ``thick_oxide_max`` (at most 5.5 V), every corner. The planted
        fault kicking_predriver.patch brings back the old pre-driver.
      - Stress bench (CI, extracted core): 1.830 V slow and 1.969 V typical,
-       met; 2.165 V fast, missed and out of reach, because the fast supply
-       is the rating itself (three records in out_of_reach/). The
+       within the row's 1.98 V but over the specification's 1.8 V; 2.165 V
+       fast, missed and out of reach, because the fast supply is the rating
+       itself (three records in out_of_reach/). The
        pre-driver node is not among the eight worst pairs at any corner.
        With the planted fault the row reads 2.095 V at slow and 2.300 V at
        typical, worst at the pre-driver node.
@@ -484,6 +486,13 @@ run given in the README (extracted core); the others name their own run.
      - ``make clkgen-split`` (doc/records/clkgen_split.txt).
      - Netgen matched the split against the flat netlist before any
        resize: 184 devices and 96 nets, uniquely.
+   * - D1
+     - Documents called thin-oxide met at typical and slow, and the slow
+       logic standby integration ringing.
+     - low
+     - State 1.8 V exceeded at every corner; standby is hold-cell leakage.
+     - None; documents only.
+     - README, datasheet, pending restated.
 
 6. Review of the parked sequence
 ================================

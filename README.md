@@ -168,10 +168,13 @@ pump junction and the clamp p+ of each boosted node.
 | logic ready in reset                    | at most 180 mV   | 0.001 mV  | slow          | schematic        | met    |
 | logic standby current                   | at most 200 nA   | 629.9 nA  | slow          | schematic        | missed |
 
-The thin-oxide row is met at typical (1.969 V) and slow (1.830 V). At fast
-the supply is 1.98 V, the rating itself, so any inner node of a stacked
-gate kicked past a rail exceeds it; three recorded attempts are in
-out_of_reach/. The edge-sweep and stress benches hold the clock generator
+The thin-oxide devices see more than the specification's 1.8 V at every
+corner: 1.830 V at slow, 1.969 V at typical and 2.165 V at fast (stress
+bench), and more than 1.8 V during the start-up from the supply ramp too.
+The row's own limit, 1.98 V, the top of the supply range, is met at
+typical and slow only. At fast the supply is 1.98 V itself, so any inner
+node of a stacked gate kicked past a rail exceeds it; three recorded
+attempts are in out_of_reach/. The edge-sweep and stress benches hold the clock generator
 as schematics; the stress bench holds the extracted pump core.
 
 The supply current at -1.0 V and 20 uA (idd_1v0_20ua_ua, regulation bench,
@@ -188,7 +191,8 @@ budget of 10,500 um2, and its capacity bench on the core alone. The run of
 signoff/tonwell.toml ends SIGNOFF OPEN, and every row that is missed or
 not built stands in signoff/pending with its figure. The planted fault of
 the clk1 and clk2 pre-driver stands there too, because its row is already
-missed at fast; at slow and typical it turns the row from met to failed.
+missed at fast; at slow and typical it turns the row's 1.98 V limit from
+met to failed.
 The block figures at the crossed corners are in doc/crossed_corners.rst.
 
 ## 3. Use
